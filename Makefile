@@ -1,25 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+BUILD ?= build
 ROCSYN = bin/rocsyn
 SOURCES = library.tcl $(wildcard rocsyn/*.tcl templates/*.tcl)
+PACKAGE = lappend auto_path rocsyn; package require rocsyn
 
 # CELLS OF THE MANIFEST
 CELLS := $(shell echo 'source library.tcl; puts [lmap entry $$library {lindex $$entry 0}]' | tclsh 2>/dev/null)
 
-.PHONY: all test signoff shell clean
+# A cell last synthesised with other options than its row, for example from
+# the Magic shell with another drive, is rebuilt.
+STALE := $(shell echo '$(PACKAGE); puts [rocsyn::stale {$(BUILD)}]' | tclsh)
+
+.PHONY: all cases test signoff shell clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(CELLS:%=build/gds/%.gds)
-	@test -n "$(CELLS)" || { echo "library.tcl is missing or lists no cell" >&2; exit 1; }
+ifeq ($(strip $(CELLS)),)
+all:
+	@echo "library.tcl is missing or lists no cell" >&2; exit 1
+else
+all: $(CELLS:%=$(BUILD)/gds/%.gds)
+endif
+
+$(STALE:%=$(BUILD)/gds/%.gds): FORCE
 
 # ONE CELL
 # The script is a single braced eval, because bin/rocsyn splices its argument into a list command.
-build/gds/%.gds build/mag/%.mag build/lef/%.lef build/netlist/%.spice: xschem/%.sch $(SOURCES)
-	@mkdir -p build/gds build/mag build/lef build/netlist
+$(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef $(BUILD)/netlist/%.spice: xschem/%.sch $(SOURCES)
 	@$(ROCSYN) -c 'eval {source library.tcl; \
 	    lassign [lsearch -index 0 -inline $$library $*] cell schematic drive; \
 	    if {$$cell eq ""} {error "$* is not in library.tcl"}; \
+	    set rocsyn::progress 0; \
 	    rocsyn::rules load; \
 	    rocsyn::template load dense; \
-	    puts [rocsyn::synth $$cell -sch $$schematic -drive $$drive]}'
+	    puts [rocsyn::synth $$cell -sch $$schematic -drive $$drive -out {$(BUILD)}]}'
+
+# SYNTHESIS CASES
+# Cells outside the library that make each kind of column, built at every
+# drive of CASE_DRIVES and judged by signoff/cases.toml.
+CASES := $(basename $(notdir $(wildcard tests/cases/synth/case_*.sch)))
+CASE_DRIVES = 1 2
+
+define case_drive
+$(BUILD)/cases/x$(1)/gds/%.gds: tests/cases/synth/%.sch $(SOURCES)
+	@$(ROCSYN) -c 'eval {set rocsyn::progress 0; \
+	    rocsyn::rules load; \
+	    rocsyn::template load dense; \
+	    puts "drive $(1) [rocsyn::synth $$* -sch tests/cases/synth/$$*.sch -drive $(1) -out {$(BUILD)/cases/x$(1)}]"}'
+endef
+$(foreach drive,$(CASE_DRIVES),$(eval $(call case_drive,$(drive))))
+
+cases: $(foreach drive,$(CASE_DRIVES),$(CASES:%=$(BUILD)/cases/x$(drive)/gds/%.gds)) $(BUILD)/gds/tap.gds
 
 test:
 	tclsh tests/all.tcl
@@ -31,4 +62,4 @@ shell:
 	$(ROCSYN)
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

@@ -354,6 +354,70 @@ Abutment with macro symmetry X Y then showed one more fault. Magic grows pSD
 put pSD across it beside a tap, which has none there (pSD.b). PMOS diffusion
 now ends at least pSD.c from the side.
 
+Synthesiser repairs
+===================
+
+The first review of the synthesiser ran it on cells outside the library and as
+a new user would. The findings below have their own cases, which CI builds at
+drive 1 and 2 and signoff/cases.toml judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 30 7 25 20
+
+   * - Item
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Gate poly necks where a column has a finger in one row only.
+     - A gate line stopped at the centre of the gate track, and the bridge
+       from the column before ended at the line's centre. The corner between
+       them left a diagonal neck of about 0.09 um. The kit's deck reported
+       Gat.a in case_one_row, case_two_over_one and case_three_over_two at
+       drive 1 (two to four markers each, at y = 1.29 um). LVS was clean.
+     - high
+     - Every gate line runs across the whole height of the bridge band, so a
+       bridge always meets a full-width line.
+     - Route tests route-poly-1.1 to 3.2, which fail on the old painting, and
+       drc and lvs of the six cases in CI.
+   * - S2
+     - tspc_mdff does not route at drive 3 or more.
+     - In ``rocsyn::synth`` runs in tclsh with four routing workers, drive 3
+       (40 s), 4 (43 s), 8, 16, 24 and 32 each ended in "no placement
+       routes", every candidate with CLK, Q, n3, qb, y1 and y2 still too
+       close after its passes. Drive 1 and 2 route.
+     - medium
+     - None in this issue. The library builds tspc_mdff at drive 2, and the
+       README states the limit. inv_4 and buf_2 will show whether wide output
+       stages of simpler cells route.
+     - Not covered in CI.
+   * - S3
+     - A failed synthesis overwrote the files of the last good one.
+     - A garbled schematic replaced build/netlist/CELL.xschem.spice, and a
+       name with a slash made build/netlist/x/.
+     - medium
+     - A run writes into a scratch folder and moves its files into place only
+       when every step has succeeded. A cell name must be a plain identifier.
+     - Synth tests 4.1 to 4.3 and 5.1 to 5.4.
+   * - S4
+     - make did not rebuild a cell synthesised with other options.
+     - After ``synth tap -drive 2`` from the Magic shell, ``make -q`` reported
+       the library up to date.
+     - medium
+     - Each run records its schematic and drive, and make rebuilds a cell
+       whose record differs from its row of library.tcl.
+     - Synth tests 7.1 and 7.2.
+   * - S5
+     - A drive too large for a row ran minutes before it failed.
+     - ``-drive 64`` on tspc_mdff ran 96 s and ended in "no placement routes".
+     - low
+     - The densest placement must fit between two taps (29.04 um). A wider
+       one is refused before routing, naming the drive and the limit.
+     - Synth tests 6.1 to 6.4.
+
 CI stage times
 ==============
 

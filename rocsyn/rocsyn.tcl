@@ -6,6 +6,10 @@ namespace eval ::rocsyn {
     variable build [file join $root build]
     variable tries {dense 2 relaxed 12}    ;# placements routed before giving up
     variable workers [expr {min(4, max(1, [exec nproc]))}]    ;# routing processes at a time
+    if {[info exists ::env(ROCSYN_WORKERS)] && $::env(ROCSYN_WORKERS) ne ""} {
+        set workers $::env(ROCSYN_WORKERS)
+    }
+    variable progress 1                    ;# one line per synthesis step on stdout
 }
 
 foreach part {rules template netlist place route} {
@@ -29,23 +33,34 @@ proc ::rocsyn::in_magic {} {
 }
 
 # SYNTHESIS
+# Every file of a run is written into a scratch folder beside the results and
+# moved into place only when all steps have succeeded, so a failed run leaves
+# the files of the last good one as they were.
 proc ::rocsyn::synth {cell args} {
     variable build
+    variable workers
     set schematic ""
     set drive 1
     set out $build
+    if {[llength $args] % 2} {
+        error "rocsyn::synth $cell: option [lindex $args end] has no value"
+    }
     foreach {option value} $args {
         switch -- $option {
             -sch {set schematic $value}
             -drive {set drive $value}
             -out {set out $value}
-            default {error "rocsyn::synth: unknown option '$option' (use -sch FILE, -drive N)"}
+            default {error "rocsyn::synth: unknown option '$option' (use -sch FILE, -drive N, -out FOLDER)"}
         }
     }
+    check_cell_name $cell
     if {$schematic eq ""} {error "rocsyn::synth $cell: no schematic given (-sch FILE)"}
     if {![file readable $schematic]} {error "rocsyn::synth $cell: schematic $schematic not found"}
     if {![string is integer -strict $drive] || $drive < 1} {
         error "rocsyn::synth $cell: drive must be a whole number of at least 1, not '$drive'"
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "rocsyn::synth $cell: ROCSYN_WORKERS must be a whole number of at least 1, not '$workers'"
     }
     if {![rules loaded]} {error "rocsyn::synth $cell: no rule table (run rocsyn::rules load)"}
     if {[template loaded] eq ""} {error "rocsyn::synth $cell: no template (run rocsyn::template load dense)"}
@@ -54,15 +69,48 @@ proc ::rocsyn::synth {cell args} {
     rules clear_used
     template check
 
+    set fresh [expr {![file exists $out]}]
+    set scratch [file join $out .synth-$cell-[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    try {
+        set result [synth_steps $cell $schematic $drive $scratch]
+        dict set result milliseconds [expr {[::tcl::clock::milliseconds] - $started}]
+        write_report $cell $result $scratch
+        set written [publish $scratch $out]
+        if {[in_magic]} {
+            # Magic keeps the folder each cell was saved to
+            cellname filepath $cell [file normalize [file join $out mag]]
+        }
+    } on error {message options} {
+        # A folder made by this run goes too, unless another run uses it.
+        file delete -force $scratch
+        if {$fresh} {catch {file delete $out}}
+        # messages name the files where they would have been written
+        set message [string map [list [file normalize $scratch] [file normalize $out] $scratch $out] $message]
+        return -code error -errorcode [dict get $options -errorcode] $message
+    } finally {
+        file delete -force $scratch
+    }
+    say $cell "wrote under [file normalize $out]: [join [lmap path $written {
+        file join [file tail [file dirname $path]] [file tail $path]}] {, }]"
+    return [summary $result]
+}
+
+proc ::rocsyn::synth_steps {cell schematic drive out} {
     # netlist, scaled for the drive
-    file mkdir [file join $out netlist]
     set raw [file join $out netlist $cell.xschem.spice]
     netlist::xschem $schematic $raw
     set netlist [netlist::read $raw $cell]
+    set devices [dict get $netlist devices]
+    say $cell "netlist read from $schematic: [llength $devices] devices, [llength [netlist_nets $netlist]] nets"
     lassign [scale_drive $netlist $drive] netlist scaled
+    if {[llength $scaled]} {
+        say $cell "drive $drive widens [join $scaled {, }]"
+    }
 
-    if {[llength [dict get $netlist devices]]} {
-        lassign [place_and_route $netlist] placement routing attempts
+    if {[llength $devices]} {
+        lassign [place_and_route $netlist $drive] placement routing attempts
     } else {
         set kind [manifest_kind $cell]
         if {$kind ni {tap fill}} {
@@ -71,6 +119,7 @@ proc ::rocsyn::synth {cell args} {
         set placement [route::tie_placement $netlist $kind]
         set routing [route::tie_routing $placement $kind]
         set attempts "-"
+        say $cell "$kind cell, [um [dict get $placement width]] um wide"
     }
     dict set placement directions [dict get $netlist directions]
     dict set placement inner_labels [inner_nets $netlist]
@@ -88,16 +137,65 @@ proc ::rocsyn::synth {cell args} {
     }
     netlist::write $netlist $reference $header
 
-    set result [dict create cell $cell drive $drive placement $placement routing $routing \
-        used $used attempts $attempts]
+    set result [dict create cell $cell drive $drive schematic $schematic placement $placement \
+        routing $routing used $used attempts $attempts]
     if {[in_magic]} {
+        say $cell "drawing in Magic"
         draw::cell $cell $placement $routing $out
         lef::write $cell $out
     }
-    set elapsed [expr {[::tcl::clock::milliseconds] - $started}]
-    dict set result milliseconds $elapsed
-    write_report $cell $result $out
-    return [summary $result]
+    return $result
+}
+
+# Moves every file of the scratch folder to the same place under the output
+# folder, and returns the paths written.
+proc ::rocsyn::publish {scratch out} {
+    set written {}
+    foreach folder [lsort [glob -nocomplain -types d -directory $scratch *]] {
+        set target [file join $out [file tail $folder]]
+        file mkdir $target
+        foreach path [lsort [glob -nocomplain -types f -directory $folder *]] {
+            set destination [file join $target [file tail $path]]
+            file rename -force $path $destination
+            lappend written $destination
+        }
+    }
+    return $written
+}
+
+proc ::rocsyn::say {cell message} {
+    variable progress
+    if {!$progress} return
+    puts "synth $cell: $message"
+    flush stdout
+}
+
+proc ::rocsyn::check_cell_name {cell} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        error "rocsyn::synth: cell name '$cell' is not a plain identifier (letters, digits and underscores, starting with a letter)"
+    }
+}
+
+proc ::rocsyn::netlist_nets {netlist} {
+    set nets [dict create]
+    foreach port [dict get $netlist ports] {dict set nets $port 1}
+    foreach device [dict get $netlist devices] {
+        foreach terminal {d g s} {dict set nets [dict get $device $terminal] 1}
+    }
+    return [dict keys $nets]
+}
+
+# The widest cell that still fits between two taps of a row.
+proc ::rocsyn::widest_cell {} {
+    return [expr {[nm [tpl tap_pitch]] - [geom tap_width]}]
+}
+
+proc ::rocsyn::check_fit {placement cell drive} {
+    set width [dict get $placement width]
+    set widest [widest_cell]
+    if {$width > $widest} {
+        error "rocsyn::synth $cell: at drive $drive the densest placement is [um $width] um wide, more than the [um $widest] um that fit between two taps (tap pitch [tpl tap_pitch] um less the tap's [um [geom tap_width]] um); use a lower drive"
+    }
 }
 
 # The densest placements are routed first; when none of them routes, the
@@ -105,17 +203,33 @@ proc ::rocsyn::synth {cell args} {
 # the middle, are tried in their order. Placements are routed by worker
 # processes, several at a time, and the first in order that routes is taken,
 # so the result does not depend on how many run at once.
-proc ::rocsyn::place_and_route {netlist} {
+proc ::rocsyn::place_and_route {netlist {drive 1}} {
     variable tries
+    set cell [dict get $netlist name]
     set candidates {}
     foreach style {dense relaxed} {
         set placement [place::place $netlist $style]
+        if {$style eq "dense"} {check_fit $placement $cell $drive}
         set list [concat [list $placement] [dict get $placement alternatives]]
-        foreach candidate [lrange $list 0 [expr {[dict get $tries $style] - 1}]] {
+        set list [lrange $list 0 [expr {[dict get $tries $style] - 1}]]
+        set list [lmap candidate $list {
+            if {[dict get $candidate width] > [widest_cell]} continue
+            set candidate
+        }]
+        foreach candidate $list {
             lappend candidates [list $style $candidate]
         }
+        if {[llength $list]} {
+            set narrowest [um [dict get [lindex $list 0] width]]
+            set widest [um [dict get [lindex $list end] width]]
+            set range [expr {$narrowest eq $widest ? $narrowest : "$narrowest to $widest"}]
+            say $cell "[llength $list] $style placements, $range um wide"
+        } else {
+            say $cell "no $style placement fits between two taps"
+        }
     }
-    set outcomes [route_in_workers [lmap item $candidates {lindex $item 1}]]
+    set outcomes [route_in_workers [lmap item $candidates {lindex $item 1}] \
+        [lmap item $candidates {list $cell [lindex $item 0] [dict get [lindex $item 1] width]}]]
     set failures {}
     set attempt 0
     foreach item $candidates outcome $outcomes {
@@ -130,14 +244,15 @@ proc ::rocsyn::place_and_route {netlist} {
             lappend failures "placement $attempt, $style, [um [dict get $candidate width]] um: $routing"
         }
     }
-    error "no placement of [dict get $netlist name] routes:\n  [join $failures "\n  "]"
+    error "no placement of $cell routes:\n  [join $failures "\n  "]"
 }
 
 # Routes the candidates in order with up to "workers" processes at a time,
 # each on the same rule table and template as this one, and
 # returns one outcome per candidate: {ok ROUTING USED}, {error MESSAGE}, or
-# {skipped} after an earlier candidate has routed.
-proc ::rocsyn::route_in_workers {candidates} {
+# {skipped} after an earlier candidate has routed. Each outcome is reported
+# as it arrives, with the cell, style and width that "names" gives.
+proc ::rocsyn::route_in_workers {candidates {names {}}} {
     variable workers
     variable build
     set folder [file join $build route [pid]]
@@ -173,6 +288,7 @@ proc ::rocsyn::route_in_workers {candidates} {
                 if {[ended $pid] && ![file exists $output]} {
                     lset outcomes $index [list error "routing worker $pid ended without a result"]
                     dict unset running $index
+                    report_outcome $names $index $count [lindex $outcomes $index]
                 }
                 continue
             }
@@ -180,6 +296,7 @@ proc ::rocsyn::route_in_workers {candidates} {
             lset outcomes $index [read $handle]
             close $handle
             dict unset running $index
+            report_outcome $names $index $count [lindex $outcomes $index]
             if {[lindex $outcomes $index 0] eq "ok" && ($first eq "" || $index < $first)} {
                 set first $index
             }
@@ -200,6 +317,18 @@ proc ::rocsyn::route_in_workers {candidates} {
     }
     file delete -force $folder
     return $outcomes
+}
+
+proc ::rocsyn::report_outcome {names index count outcome} {
+    if {![llength $names]} return
+    lassign [lindex $names $index] cell style width
+    set what "placement [expr {$index + 1}] of $count ($style, [um $width] um)"
+    lassign $outcome status routing
+    if {$status eq "ok"} {
+        say $cell "$what routed in [dict get $routing passes] passes with [dict get $routing vias] vias"
+    } else {
+        say $cell "$what failed: [lindex [split $routing \n] 0]"
+    }
 }
 
 # true once a process has exited (gone, or a zombie waiting to be reaped)
@@ -229,16 +358,41 @@ proc ::rocsyn::lef_class {cell} {
     return [dict get {row CORE tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
 }
 
-proc ::rocsyn::manifest_kind {cell} {
+proc ::rocsyn::manifest {} {
     variable root
     set path [file join $root library.tcl]
-    if {![file readable $path]} {return row}
+    if {![file readable $path]} {return {}}
     set library {}
     source $path
-    foreach entry $library {
+    return $library
+}
+
+proc ::rocsyn::manifest_kind {cell} {
+    foreach entry [manifest] {
         if {[lindex $entry 0] eq $cell} {return [lindex $entry 3]}
     }
     return row
+}
+
+# Cells of the manifest with a layout under OUT whose last synthesis used
+# another schematic or drive than their row, or left no record of it.
+proc ::rocsyn::stale {out} {
+    variable root
+    set result {}
+    foreach entry [manifest] {
+        lassign $entry cell schematic drive
+        if {![file exists [file join $out gds $cell.gds]]} continue
+        set wanted [list schematic [file normalize [file join $root $schematic]] drive $drive]
+        set path [file join $out synth $cell.options]
+        set used ""
+        if {[file readable $path]} {
+            set handle [open $path]
+            set used [string trim [read $handle]]
+            close $handle
+        }
+        if {$used ne $wanted} {lappend result $cell}
+    }
+    return $result
 }
 
 # Devices whose drain or source is an output port are widened by the drive.
@@ -271,6 +425,12 @@ proc ::rocsyn::netlist_outputs {netlist} {
 # REPORT
 proc ::rocsyn::write_report {cell result out} {
     file mkdir [file join $out synth]
+
+    # the options of this run, which make compares with the manifest
+    set handle [open [file join $out synth $cell.options] w]
+    puts $handle [list schematic [file normalize [dict get $result schematic]] drive [dict get $result drive]]
+    close $handle
+
     set handle [open [file join $out synth $cell.rules] w]
     puts $handle [format "%-12s %-10s %-10s %s" key rule value source]
     foreach key [dict get $result used] {

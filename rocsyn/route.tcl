@@ -72,8 +72,14 @@ proc ::rocsyn::route::devices {placement} {
     # middle of each shared junction, or past its contact at a diffusion end.
     # A column on the same gate net as the one before it is joined to it by a
     # poly bridge on the gate track instead of a pad of its own.
+    # Each gate line runs across the whole bridge band. A line that stopped at
+    # the track centre would leave a notched corner with a column that has a
+    # finger in one row only, narrower than Gat.a across the diagonal.
     set junctions [dict get $placement junctions]
     set extension [::rocsyn::geom active_extension]
+    set band [::rocsyn::geom poly_width]
+    set band_low [expr {$gatey - $band / 2}]
+    set band_high [expr {$gatey + $band - $band / 2}]
     set left ""
     foreach column [dict get $placement columns] {
         set x [dict get $column x]
@@ -86,9 +92,9 @@ proc ::rocsyn::route::devices {placement} {
             set w [dict get $entry w]
             if {$side eq "n"} {
                 lappend result [shape poly $gate [expr {$x - $half}] [expr {$nlow - $endcap}] \
-                    [expr {$x + $length - $half}] $gatey]
+                    [expr {$x + $length - $half}] $band_high]
             } else {
-                lappend result [shape poly $gate [expr {$x - $half}] $gatey \
+                lappend result [shape poly $gate [expr {$x - $half}] $band_low \
                     [expr {$x + $length - $half}] [expr {$phigh + $endcap}]]
             }
             lappend result [finger_active $entry $side $x $junctions $widths $extension]
@@ -98,8 +104,7 @@ proc ::rocsyn::route::devices {placement} {
             lappend result [box pc $gate $x $gatey $contact $contact]
             lappend result [box m1 $gate $x $gatey [::rocsyn::geom gate_pad_m1_width] [::rocsyn::geom gate_pad_m1_height]]
         } else {
-            lappend result [box poly $gate [expr {($left + $x) / 2}] $gatey \
-                [expr {$x - $left}] [::rocsyn::geom poly_width]]
+            lappend result [shape poly $gate $left $band_low $x $band_high]
         }
         set left $x
     }
@@ -226,8 +231,7 @@ proc ::rocsyn::route::finger_half {junction placement} {
 proc ::rocsyn::route::tie_placement {netlist kind} {
     set site [::rocsyn::nm [::rocsyn::tpl site_width]]
     if {$kind eq "tap"} {
-        set natural [expr {2 * [::rocsyn::geom tap_well_enclosure] + [::rocsyn::geom contact_active_min]}]
-        set width [expr {($natural + $site - 1) / $site * $site}]
+        set width [::rocsyn::geom tap_width]
     } else {
         set width $site
     }

@@ -254,6 +254,9 @@ proc ::rocsyn::template::derive {} {
     put tap_substrate_space {NW_f}             [r NW_f]
     put tap_well_top    {pSD_d1}               [expr {[::rocsyn::tpl tracks] * $pitch - [v psd_over] - [r pSD_d1]}]
     put latchup_distance {LU_a}                [::rocsyn::nm [::rocsyn::rule LU_a]]
+    set site [v site_width]
+    set natural [expr {2 * [r NW_e] + [r Cnt_a] + 2 * [r Cnt_c]}]
+    put tap_width       {NW_e Cnt_a Cnt_c}     [expr {($natural + $site - 1) / $site * $site}]
 }
 
 proc ::rocsyn::template::put {name keys value} {

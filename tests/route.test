@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root rocsyn]
 package require rocsyn
+set rocsyn::progress 0
 
 rocsyn::rules load
 rocsyn::template load dense
@@ -313,6 +314,52 @@ test route-devices-5 {the device shapes keep the Metal1 space between nets} -bod
     rocsyn::route::spacing_faults $fixed
 } -result {}
 
+# GATE POLY AT UNEQUAL COLUMNS
+# Around the gate track, every finger and every bridge to the column before it
+# must be covered by poly of its gate net over the whole bridge band, or the
+# corner between them leaves a neck narrower than Gat.a.
+
+proc gate_band_gaps {netlist} {
+    set placement [rocsyn::place::place $netlist]
+    set shapes [rocsyn::route::devices $placement]
+    set band [rocsyn::geom poly_width]
+    set gatey [expr {[rocsyn::tpl gate_track] * [rocsyn::nm [rocsyn::tpl track_pitch]]}]
+    set low [expr {$gatey - $band / 2}]
+    set high [expr {$gatey + $band - $band / 2}]
+    set gaps {}
+    set unequal 0
+    set before ""
+    foreach column [dict get $placement columns] {
+        set gate [dict get $column gate]
+        set x [dict get $column x]
+        set entry [expr {[dict get $column p] ne "" ? [dict get $column p] : [dict get $column n]}]
+        set half [expr {[dict get $entry l] / 2}]
+        if {[dict get $column p] eq "" || [dict get $column n] eq ""} {incr unequal}
+        set poly [shapes_on $shapes poly $gate]
+        if {![covers $poly [list poly $gate [expr {$x - $half}] $low [expr {$x + $half}] $high]]} {
+            lappend gaps "finger at $x"
+        }
+        if {![dict get $column pad] && $before ne ""} {
+            if {![covers $poly [list poly $gate [expr {$before - $half}] $low [expr {$x + $half}] $high]]} {
+                lappend gaps "bridge from $before to $x"
+            }
+        }
+        set before $x
+    }
+    return [list $unequal $gaps]
+}
+
+foreach {number name} {1 one_row 2 two_over_one 3 three_over_two} {
+    foreach drive {1 2} {
+        test route-poly-$number.$drive "gate poly covers the bridge band: $name at drive $drive" -body {
+            set netlist [rocsyn::netlist::read [file join $cases route $name.spice]]
+            lassign [rocsyn::scale_drive $netlist $drive] netlist
+            lassign [gate_band_gaps $netlist] unequal gaps
+            list [expr {$unequal > 0}] $gaps
+        } -result {1 {}}
+    }
+}
+
 # FULL ROUTES
 
 test route-tap-1 {the tap cell's ties keep every spacing} -body {
@@ -429,7 +476,7 @@ test route-workers-2 {a worker that dies without a result is a failed candidate,
     set handle [open $broken w]
     puts $handle "exit 3"
     close $handle
-    proc ::rocsyn::route_in_workers_test {candidates} [string map [list $script $broken {[file join $::rocsyn::root rocsyn route_worker.tcl]} [list $broken]] $saved]
+    proc ::rocsyn::route_in_workers_test {candidates {names {}}} [string map [list $script $broken {[file join $::rocsyn::root rocsyn route_worker.tcl]} [list $broken]] $saved]
 } -body {
     set outcome [rocsyn::route_in_workers_test [list $placement]]
     list [lindex $outcome 0 0] [string match "*ended without a result*" [lindex $outcome 0 1]]

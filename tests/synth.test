@@ -10,6 +10,8 @@ file delete -force $work
 file mkdir $work
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set tap [file join $root xschem tap.sch]
+set cases [file join $root tests cases]
+set rocsyn::progress 0
 
 proc fresh {name} {
     set out [file join $::work $name]
@@ -41,6 +43,33 @@ test synth-1.2 {the synthesis report lists each rule used with its source} -setu
     list [regexp {Gat_b\s+Gat\.b\s+0\.18\s+libs\.tech/klayout/tech/drc/rule_decks/feol/5_8_gatpoly\.drc:\d+} $text] \
         [regexp {NW_e\s+NW\.e\s+0\.24\s+libs\.tech/klayout/tech/drc/rule_decks/sg13g2_maximal\.drc:\d+} $text]
 } -result {1 1}
+
+test synth-1.3 {each step is printed as it happens, and the summary is returned} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set out [fresh progress]
+    set rocsyn::progress 1
+} -body {
+    set summary [rocsyn::synth tap -sch $tap -out $out]
+    string match "tap: *" $summary
+} -cleanup {
+    set rocsyn::progress 0
+} -match glob -output {synth tap: netlist read from *tap.sch: 0 devices, 2 nets
+synth tap: tap cell, 0.96 um wide
+synth tap: wrote under *progress: netlist/tap.spice, netlist/tap.xschem.spice, synth/tap.options, synth/tap.report, synth/tap.rules
+} -result 1
+
+test synth-1.4 {the options file records the schematic and drive of the run} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set out [fresh options]
+} -body {
+    rocsyn::synth tap -sch $tap -drive 3 -out $out
+    set handle [open [file join $out synth tap.options]]
+    set text [string trim [read $handle]]
+    close $handle
+    set text
+} -result [list schematic $tap drive 3]
 
 # PROVENANCE
 test synth-2.1 {a rule of foreign source stops synthesis before any file} -setup {
@@ -116,8 +145,187 @@ test synth-3.5 {a schematic with no device that the manifest does not call a tap
     set message
 } -match glob -result {*has no device*}
 
+test synth-3.6 {a routing worker count that is no whole number} -setup {
+    set saved $rocsyn::workers
+    set rocsyn::workers two
+} -body {
+    catch {rocsyn::synth tap -sch $tap -out [fresh workers]} message
+    set message
+} -cleanup {
+    set rocsyn::workers $saved
+} -match glob -result {*ROCSYN_WORKERS must be a whole number of at least 1, not 'two'}
+
+test synth-3.7 {an option without its value} -body {
+    catch {rocsyn::synth tap -sch $tap -drive} message
+    set message
+} -match glob -result {*option -drive has no value}
+
+# CELL NAMES
+test synth-4.1 {plain identifiers are accepted as cell names} -body {
+    lmap name {a A tspc_mdff inv_1 x9} {rocsyn::check_cell_name $name}
+} -result {{} {} {} {} {}}
+
+test synth-4.2 {a name that starts otherwise or holds another character is refused} -body {
+    lmap name {1a _a a/b a-b a.b {a b} {}} {
+        list [catch {rocsyn::check_cell_name $name}]
+    }
+} -result {1 1 1 1 1 1 1}
+
+test synth-4.3 {a cell name with a slash is refused before anything is written} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set out [fresh slash]
+} -body {
+    set failed [catch {rocsyn::synth x/y -sch $tap -out $out} message]
+    list $failed [string match "*'x/y' is not a plain identifier*" $message] [file exists $out]
+} -result {1 1 0}
+
+# A FAILED RUN LEAVES THE LAST GOOD ONE
+proc snapshot {folder} {
+    set result {}
+    set pending [list $folder]
+    while {[llength $pending]} {
+        set pending [lassign $pending here]
+        foreach path [lsort [glob -nocomplain -directory $here *]] {
+            if {[file isdirectory $path]} {
+                lappend pending $path
+                lappend result [list $path folder]
+                continue
+            }
+            set handle [open $path rb]
+            lappend result [list $path [file mtime $path] [read $handle]]
+            close $handle
+        }
+        foreach path [glob -nocomplain -types hidden -directory $here *] {
+            if {[file tail $path] ni {. ..}} {lappend result [list $path hidden]}
+        }
+    }
+    return $result
+}
+
+proc magic_synth {cell schematic out {drive 1}} {
+    set script [join [list "rocsyn::rules load" "rocsyn::template load dense" \
+        [list rocsyn::synth $cell -sch $schematic -drive $drive -out $out]] \n]
+    exec [file join $::root bin rocsyn] -c $script 2>@1
+}
+
+set kept [fresh kept]
+set good_run [catch {magic_synth tap $tap $kept} good_log]
+
+test synth-5.1 {the good run that the next tests try to spoil wrote a layout} -body {
+    list $good_run [file exists [file join $kept gds tap.gds]] [file exists [file join $kept lef tap.lef]]
+} -result {0 1 1}
+
+test synth-5.2 {a garbled schematic leaves every earlier file as it was} -setup {
+    set before [snapshot $kept]
+    set copy [file join $work garbled tap.sch]
+    file mkdir [file dirname $copy]
+    file copy -force [file join $cases netlist garbled.sch] $copy
+} -body {
+    set failed [catch {magic_synth tap $copy $kept} message]
+    list $failed [string match "*SKIP RECORD*" $message] [expr {[snapshot $kept] eq $before}]
+} -result {1 1 1}
+
+test synth-5.3 {a truncated schematic leaves every earlier file as it was} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set before [snapshot $kept]
+    set copy [file join $work truncated tap.sch]
+    file mkdir [file dirname $copy]
+    set handle [open $tap]
+    set text [read $handle]
+    close $handle
+    set handle [open $copy w]
+    puts -nonewline $handle [string range $text 0 [expr {[string first "name=p1" $text] + 4}]]
+    close $handle
+} -body {
+    set failed [catch {rocsyn::synth tap -sch $copy -out $kept} message]
+    list $failed [expr {[snapshot $kept] eq $before}]
+} -result {1 1}
+
+test synth-5.4 {a foreign model leaves every earlier file as it was and names the model} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set before [snapshot $kept]
+    set copy [file join $work foreign_model tap.sch]
+    file mkdir [file dirname $copy]
+    file copy -force [file join $cases synth foreign_model.sch] $copy
+} -body {
+    set failed [catch {rocsyn::synth tap -sch $copy -out $kept} message]
+    list $failed [string match "*sg13_hv_nmos*" $message] [expr {[snapshot $kept] eq $before}]
+} -result {1 1 1}
+
+# DRIVE THAT FITS BETWEEN TAPS
+# The test inverter (2.0 um over 0.5 um) is 28.80 um wide at drive 27 and
+# 29.28 um at drive 28, on either side of the 29.04 um between two taps.
+set inverter [rocsyn::netlist::read [file join $cases route two_over_one.spice]]
+
+test synth-6.1 {the widest cell is the tap pitch less the tap} -body {
+    list [rocsyn::widest_cell] [rocsyn::geom tap_width]
+} -result {29040 960}
+
+test synth-6.2 {a drive whose densest placement fits passes} -body {
+    lassign [rocsyn::scale_drive $inverter 27] scaled
+    set placement [rocsyn::place::place $scaled]
+    list [dict get $placement width] [rocsyn::check_fit $placement case_two_over_one 27]
+} -result {28800 {}}
+
+test synth-6.3 {one drive more is refused, naming the drive and the limit} -body {
+    lassign [rocsyn::scale_drive $inverter 28] scaled
+    set placement [rocsyn::place::place $scaled]
+    catch {rocsyn::check_fit $placement case_two_over_one 28} message
+    list [dict get $placement width] $message
+} -result {29280 {rocsyn::synth case_two_over_one: at drive 28 the densest placement is 29.28 um wide, more than the 29.04 um that fit between two taps (tap pitch 30.0 um less the tap's 0.96 um); use a lower drive}}
+
+test synth-6.4 {a synthesis at a drive that does not fit stops before routing and writes nothing} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set out [fresh too_wide]
+    set rocsyn::progress 1
+} -body {
+    set failed [catch {rocsyn::synth case_two_over_one -sch [file join $cases synth case_two_over_one.sch] \
+        -drive 28 -out $out} message]
+    list $failed [string match "*at drive 28*29.04 um*" $message] [glob -nocomplain -directory $out *]
+} -cleanup {
+    set rocsyn::progress 0
+} -match glob -output {*drive 28 widens MP, MN
+} -result {1 1 {}}
+
+# MAKE AFTER A RUN WITH OTHER OPTIONS
+test synth-7.1 {a cell synthesised with another drive than its row is out of date for make} -setup {
+    set out [fresh make]
+    set make [list make -C $root BUILD=$out]
+} -body {
+    exec {*}$make [file join $out gds tap.gds] 2>@1
+    set built [catch {exec {*}$make -q [file join $out gds tap.gds]}]
+    magic_synth tap $tap $out 2
+    set changed [catch {exec {*}$make -q [file join $out gds tap.gds]}]
+    exec {*}$make [file join $out gds tap.gds] 2>@1
+    set rebuilt [catch {exec {*}$make -q [file join $out gds tap.gds]}]
+    list $built $changed $rebuilt [rocsyn::stale $out]
+} -result {0 1 0 {}}
+
+test synth-7.2 {stale names a cell whose options record is missing or differs, and only those} -setup {
+    set out [fresh stale]
+    file mkdir [file join $out gds] [file join $out synth]
+    foreach cell {tspc_mdff tap} {close [open [file join $out gds $cell.gds] w]}
+    set handle [open [file join $out synth tap.options] w]
+    puts $handle [list schematic [file join $root xschem tap.sch] drive 1]
+    close $handle
+} -body {
+    set first [rocsyn::stale $out]
+    set handle [open [file join $out synth tspc_mdff.options] w]
+    puts $handle [list schematic [file join $root xschem tspc_mdff.sch] drive 2]
+    close $handle
+    set second [rocsyn::stale $out]
+    set handle [open [file join $out synth tspc_mdff.options] w]
+    puts $handle [list schematic [file join $root xschem tspc_mdff.sch] drive 1]
+    close $handle
+    list $first $second [rocsyn::stale $out]
+} -result {tspc_mdff {} tspc_mdff}
+
 # ORIGIN OF THE TABLE FOR ROUTING WORKERS
-test synth-4.1 {the table's origin names the PDK_ROOT, kit and deck it was loaded from} -setup {
+test synth-8.1 {the table's origin names the PDK_ROOT, kit and deck it was loaded from} -setup {
     set deck [file join $work origin drc]
     file delete -force [file join $work origin]
     file mkdir $deck

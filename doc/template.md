@@ -36,10 +36,12 @@ Two more lengths come from the rules rather than the template. Where a wider fin
 
 The rails are 0.26 um wide, below the width where the wide-metal rule M1.e starts. The widest rail that still leaves M1.b to a Via1 landing on the first inner track is 0.27 um.
 
-The tap pitch of 30 um keeps every point of a row within 15 um of a tap, well inside LU.a.
+The tap pitch of 30 um keeps every point of a row within 15 um of a tap, well inside LU.a. It also bounds the width of a cell, which must fit between two taps of a row: 30 um less the 0.96 um of the tap, so 29.04 um, or 28.80 um on the site grid. `rocsyn::synth` refuses a drive whose densest placement is wider, before it routes.
 
-## Departures from the starting values
+## Well and implant past the VDD edge
 
-The Rocsyn architecture (section "Row template dense") starts from NWell and pSD running 0.31 um past the VDD edge. We run both 0.28 um past it. The locked height rows of the sign-off limits measure the drawn outline of a cell, from the lower edge of the VSS rail to the upper edge of the NWell, and that outline must stay within 3.36 um. With 0.28 um it is 0.13 + 2.94 + 0.28 = 3.35 um, where 0.31 um would give 3.38 um. NW.c (0.55 um past the PMOS active) and pSD.i (0.55 um) still hold with a wide margin.
+NWell and pSD run 0.28 um past the VDD edge. A cell alone between taps has no neighbour across that edge to merge with, so its own well and implant must keep NW.c and pSD.i to the PMOS active, and 0.28 um gives 0.55 um for both. The height rows of the sign-off limits measure the drawn outline, from the lower edge of the VSS rail to the upper edge of the NWell, and hold it to 3.36 um. With 0.28 um the outline is 0.13 + 2.94 + 0.28 = 3.35 um, and anything past 0.29 um would break that.
 
-The same section keeps Metal2 vertical inside a cell. With vertical Metal2 only, seven tracks did not route tspc_mdff, so we allow horizontal Metal2 inside a cell (`m2_across`). The router prices it at the same rate per unit length as vertical Metal2 and three times Metal1, with a via at the cost of 0.7 um of Metal1, so a net takes it only where Metal1 cannot complete it. Every pin keeps at least one of its two Via1 access points clear of other nets' Metal2.
+## Metal2 inside a cell
+
+Vertical Metal2 alone, on the block's tracks, did not route tspc_mdff in seven tracks, so horizontal Metal2 is allowed inside a cell (`m2_across`). The router prices it at the same rate per unit length as vertical Metal2 and three times Metal1, with a via at the cost of 0.7 um of Metal1, so a net takes it only where Metal1 cannot complete it. Every pin keeps at least one of its two Via1 access points clear of other nets' Metal2.
