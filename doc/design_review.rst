@@ -424,9 +424,10 @@ CI stage times
 CI must end within 60 minutes on a machine with 2 cores. The plan's estimate
 for 2 cores is below. The measured column is filled from the stage table that
 .ci/run prints at the end of each run. The figures now are from the CI run of
-the first-cells issue on a clean clone (8 cores, tspc_mdff and tap only):
-tests 27 s, synthesis 13 s, signoff 7 s, 47 s in all. Stages that do not
-exist yet are left empty.
+the synthesiser repairs on a clean clone, held to two cores with
+``taskset -c 0,1`` (tspc_mdff and tap, and the six synthesis cases): tests
+61 s, synthesis 30 s, cases 83 s, signoff 25 s, 199 s in all. Stages that do
+not exist yet are left empty.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +440,11 @@ exist yet are left empty.
    * - Unit tests, netlists, synthesis of 12 cells, extraction
      - 4
      - 3
-     - 0.7 (2 cells)
+     - 1.5 (2 cells)
+   * - Synthesis cases at drive 1 and 2, and their drawn checks
+     -
+     -
+     - 1.4 (6 cases)
    * - Characterisation, 12 cells at 2 corners
      - 10
      - 5
@@ -459,11 +464,11 @@ exist yet are left empty.
    * - signoff run
      - 35
      - 18
-     - 0.1 (2 cells, no models or faults)
+     - 0.4 (2 cells, no models or faults)
    * - Total
      - 80
      - 42
-     - 0.8
+     - 3.3
 
 Second review
 =============
