@@ -13,7 +13,6 @@ CELLS := $(shell echo 'source library.tcl; puts [lmap entry $$library {lindex $$
 STALE := $(shell echo '$(PACKAGE); puts [rocsyn::stale {$(BUILD)}]' | tclsh)
 
 .PHONY: all cases test signoff shell clean FORCE
-.DELETE_ON_ERROR:
 
 ifeq ($(strip $(CELLS)),)
 all:
@@ -26,6 +25,8 @@ $(STALE:%=$(BUILD)/gds/%.gds): FORCE
 
 # ONE CELL
 # The script is a single braced eval, because bin/rocsyn splices its argument into a list command.
+# A failed synthesis leaves the files of the last good one, so make must not
+# delete them either (no .DELETE_ON_ERROR).
 $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef $(BUILD)/netlist/%.spice: xschem/%.sch $(SOURCES)
 	@$(ROCSYN) -c 'eval {source library.tcl; \
 	    lassign [lsearch -index 0 -inline $$library $*] cell schematic drive; \

@@ -397,11 +397,14 @@ drive 1 and 2 and signoff/cases.toml judges.
    * - S3
      - A failed synthesis overwrote the files of the last good one.
      - A garbled schematic replaced build/netlist/CELL.xschem.spice, and a
-       name with a slash made build/netlist/x/.
+       name with a slash made build/netlist/x/. With no kit, make deleted
+       the cell's LEF, .mag and netlist (.DELETE_ON_ERROR on the grouped
+       targets) and kept its GDS.
      - medium
      - A run writes into a scratch folder and moves its files into place only
-       when every step has succeeded. A cell name must be a plain identifier.
-     - Synth tests 4.1 to 4.3 and 5.1 to 5.4.
+       when every step has succeeded, and make no longer deletes targets of
+       a failed recipe. A cell name must be a plain identifier.
+     - Synth tests 4.1 to 4.3, 5.1 to 5.4 and 7.2.
    * - S4
      - make did not rebuild a cell synthesised with other options.
      - After ``synth tap -drive 2`` from the Magic shell, ``make -q`` reported
@@ -409,7 +412,7 @@ drive 1 and 2 and signoff/cases.toml judges.
      - medium
      - Each run records its schematic and drive, and make rebuilds a cell
        whose record differs from its row of library.tcl.
-     - Synth tests 7.1 and 7.2.
+     - Synth tests 7.1 and 7.3.
    * - S5
      - A drive too large for a row ran minutes before it failed.
      - ``-drive 64`` on tspc_mdff ran 96 s and ended in "no placement routes".

@@ -305,7 +305,17 @@ test synth-7.1 {a cell synthesised with another drive than its row is out of dat
     list $built $changed $rebuilt [rocsyn::stale $out]
 } -result {0 1 0 {}}
 
-test synth-7.2 {stale names a cell whose options record is missing or differs, and only those} -setup {
+test synth-7.2 {a make that fails to start Magic leaves every file of the cell} -setup {
+    set out [fresh make_fails]
+    exec make -C $root BUILD=$out [file join $out gds tap.gds] 2>@1
+    set before [snapshot $out]
+} -body {
+    set failed [catch {exec env PDK_ROOT=[file join $work nokit] make -B -C $root BUILD=$out \
+        [file join $out gds tap.gds] 2>@1} message]
+    list $failed [string match "*start-up file*not found*" $message] [expr {[snapshot $out] eq $before}]
+} -result {1 1 1}
+
+test synth-7.3 {stale names a cell whose options record is missing or differs, and only those} -setup {
     set out [fresh stale]
     file mkdir [file join $out gds] [file join $out synth]
     foreach cell {tspc_mdff tap} {close [open [file join $out gds $cell.gds] w]}
