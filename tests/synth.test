@@ -155,7 +155,19 @@ test synth-3.6 {a routing worker count that is no whole number} -setup {
     set rocsyn::workers $saved
 } -match glob -result {*ROCSYN_WORKERS must be a whole number of at least 1, not 'two'}
 
-test synth-3.7 {an option without its value} -body {
+test synth-3.7 {a worker count of 0 is refused, and ROCSYN_WORKERS sets the count} -setup {
+    set saved $rocsyn::workers
+    set rocsyn::workers 0
+} -body {
+    catch {rocsyn::synth tap -sch $tap -out [fresh no_workers]} message
+    set script "lappend auto_path [list [file join $root rocsyn]]; package require rocsyn; puts \$rocsyn::workers"
+    list [string match "*not '0'" $message] [exec env ROCSYN_WORKERS=1 tclsh << $script] \
+        [exec env ROCSYN_WORKERS=7 tclsh << $script]
+} -cleanup {
+    set rocsyn::workers $saved
+} -result {1 1 7}
+
+test synth-3.8 {an option without its value} -body {
     catch {rocsyn::synth tap -sch $tap -drive} message
     set message
 } -match glob -result {*option -drive has no value}

@@ -72,7 +72,7 @@ make          # builds every cell of library.tcl
 make test     # runs the unit tests
 ```
 
-`make` writes build/gds, build/mag, build/lef, build/netlist and build/synth for each cell and prints one summary line a cell. `make -j2` builds two cells at a time. A cell is rebuilt when its schematic or the package changes, and also when its last synthesis used another schematic or drive than its row of library.tcl (for example a `synth -drive 4` from the Magic shell). `make cases` builds the synthesis cases of tests/cases/synth at drive 1 and 2, which CI judges with signoff/cases.toml. `make signoff` runs the sign-off of the whole library, and `make clean` removes build/.
+`make` writes build/gds, build/mag, build/lef, build/netlist and build/synth for each cell and prints one summary line a cell. `make -j2` builds two cells at a time. A cell is rebuilt when its schematic or the package changes, and also when its last synthesis used another schematic or drive than its row of library.tcl (for example a `synth` from the Magic shell with another `-drive`). `make cases` builds the synthesis cases of tests/cases/synth at drive 1 and 2, which CI judges with signoff/cases.toml. `make signoff` runs the sign-off of the whole library, and `make clean` removes build/.
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. bin/rocsyn, the Makefile and .ci/run take PDK_ROOT from the environment and fall back to /opt/pdk, so `PDK_ROOT=/path/to/kits make` points all of them at another installation.
 
