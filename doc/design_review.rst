@@ -377,7 +377,7 @@ drive 1 and 2 and signoff/cases.toml judges.
        from the column before ended at the line's centre. The corner between
        them left a diagonal neck of about 0.09 um. The kit's deck reported
        Gat.a in case_one_row, case_two_over_one and case_three_over_two at
-       drive 1 (two to four markers each, at y = 1.29 um). LVS was clean.
+       drive 1 (two to four markers each, at y = 1.23 to 1.29 um). LVS was clean.
      - high
      - Every gate line runs across the whole height of the bridge band, so a
        bridge always meets a full-width line.
@@ -407,8 +407,8 @@ drive 1 and 2 and signoff/cases.toml judges.
      - Synth tests 4.1 to 4.3, 5.1 to 5.4 and 7.2.
    * - S4
      - make did not rebuild a cell synthesised with other options.
-     - After ``synth tap -drive 2`` from the Magic shell, ``make -q`` reported
-       the library up to date.
+     - An interactive ``synth`` with another drive rewrote
+       build/gds/CELL.gds, and make still counted the cell as up to date.
      - medium
      - Each run records its schematic and drive, and make rebuilds a cell
        whose record differs from its row of library.tcl.
