@@ -61,7 +61,13 @@ proc ::rocsyn::netlist::xschem {schematic outfile} {
         set saved $::env(PDK)
     }
     set ::env(PDK) $kit
+
+    # The kit's xschemrc also reads PWD, which a process not started from a
+    # shell may lack.
+    set had_pwd [info exists ::env(PWD)]
+    if {!$had_pwd} {set ::env(PWD) [pwd]}
     set failed [catch {exec {*}$command < /dev/null 2>@1} output options]
+    if {!$had_pwd} {unset ::env(PWD)}
     if {$inherited} {
         set ::env(PDK) $saved
     } else {

@@ -127,6 +127,15 @@ test netlist-xschem-9 {an inherited PDK of another kit does not reach xschem and
     list $failed $after [llength [dict get [rocsyn::netlist::read [file join $work inherited.spice]] devices]]
 } -result {0 nokit 11}
 
+test netlist-xschem-9.1 {a process without PWD still netlists, and PWD stays unset} -body {
+    set saved [expr {[info exists ::env(PWD)] ? $::env(PWD) : ""}]
+    unset -nocomplain ::env(PWD)
+    set failed [catch {rocsyn::netlist::xschem [file join $root xschem tap.sch] [file join $work no_pwd.spice]} result]
+    set after [info exists ::env(PWD)]
+    if {$saved ne ""} {set ::env(PWD) $saved}
+    list $failed $after
+} -result {0 0}
+
 # XSCHEM ERRORS
 
 test netlist-xschem-10 {missing schematic is named} -body {

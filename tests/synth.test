@@ -215,6 +215,15 @@ proc snapshot {folder} {
     return $result
 }
 
+# the paths whose entry differs between two snapshots
+proc changes {before after} {
+    set result {}
+    foreach entry [lsort -unique [concat $before $after]] {
+        if {$entry ni $before || $entry ni $after} {lappend result [lindex $entry 0]}
+    }
+    return [lsort -unique $result]
+}
+
 proc magic_synth {cell schematic out {drive 1}} {
     set script [join [list "rocsyn::rules load" "rocsyn::template load dense" \
         [list rocsyn::synth $cell -sch $schematic -drive $drive -out $out]] \n]
@@ -235,8 +244,8 @@ test synth-5.2 {a garbled schematic leaves every earlier file as it was} -setup 
     file copy -force [file join $cases netlist garbled.sch] $copy
 } -body {
     set failed [catch {magic_synth tap $copy $kept} message]
-    list $failed [string match "*SKIP RECORD*" $message] [expr {[snapshot $kept] eq $before}]
-} -result {1 1 1}
+    list $failed [string match "*SKIP RECORD*" $message] [changes $before [snapshot $kept]]
+} -result {1 1 {}}
 
 test synth-5.3 {a truncated schematic leaves every earlier file as it was} -setup {
     rocsyn::rules load
@@ -252,8 +261,8 @@ test synth-5.3 {a truncated schematic leaves every earlier file as it was} -setu
     close $handle
 } -body {
     set failed [catch {rocsyn::synth tap -sch $copy -out $kept} message]
-    list $failed [expr {[snapshot $kept] eq $before}]
-} -result {1 1}
+    list $failed [changes $before [snapshot $kept]]
+} -result {1 {}}
 
 test synth-5.4 {a foreign model leaves every earlier file as it was and names the model} -setup {
     rocsyn::rules load
@@ -264,8 +273,8 @@ test synth-5.4 {a foreign model leaves every earlier file as it was and names th
     file copy -force [file join $cases synth foreign_model.sch] $copy
 } -body {
     set failed [catch {rocsyn::synth tap -sch $copy -out $kept} message]
-    list $failed [string match "*sg13_hv_nmos*" $message] [expr {[snapshot $kept] eq $before}]
-} -result {1 1 1}
+    list $failed [string match "*sg13_hv_nmos*" $message] [changes $before [snapshot $kept]]
+} -result {1 1 {}}
 
 # DRIVE THAT FITS BETWEEN TAPS
 # The test inverter (2.0 um over 0.5 um) is 28.80 um wide at drive 27 and
@@ -324,8 +333,8 @@ test synth-7.2 {a make that fails to start Magic leaves every file of the cell} 
 } -body {
     set failed [catch {exec env PDK_ROOT=[file join $work nokit] make -B -C $root BUILD=$out \
         [file join $out gds tap.gds] 2>@1} message]
-    list $failed [string match "*start-up file*not found*" $message] [expr {[snapshot $out] eq $before}]
-} -result {1 1 1}
+    list $failed [string match "*start-up file*not found*" $message] [changes $before [snapshot $out]]
+} -result {1 1 {}}
 
 test synth-7.3 {stale names a cell whose options record is missing or differs, and only those} -setup {
     set out [fresh stale]
