@@ -426,8 +426,8 @@ CI stage times
 
 CI must end within 60 minutes on a machine with 2 cores. The plan's estimate
 for 2 cores is below. The measured column is filled from the stage table that
-.ci/run prints at the end of each run. The figures now are from the CI run of
-the synthesiser repairs on a clean clone, held to two cores with
+.ci/run prints at the end of each run. The figures now are from the first CI
+run of the synthesiser repairs on a clean clone, held to two cores with
 ``taskset -c 0,1`` (tspc_mdff and tap, and the six synthesis cases): tests
 61 s, synthesis 30 s, cases 83 s, signoff 25 s, 199 s in all. Stages that do
 not exist yet are left empty.

@@ -103,7 +103,7 @@ proc ::rocsyn::synth_steps {cell schematic drive out} {
     netlist::xschem $schematic $raw
     set netlist [netlist::read $raw $cell]
     set devices [dict get $netlist devices]
-    say $cell "netlist read from $schematic: [llength $devices] devices, [llength [netlist_nets $netlist]] nets"
+    say $cell "netlist read from $schematic: [llength $devices] devices, [expr {[llength [dict get $netlist ports]] + [llength [inner_nets $netlist]]}] nets"
     lassign [scale_drive $netlist $drive] netlist scaled
     if {[llength $scaled]} {
         say $cell "drive $drive widens [join $scaled {, }]"
@@ -174,15 +174,6 @@ proc ::rocsyn::check_cell_name {cell} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
         error "rocsyn::synth: cell name '$cell' is not a plain identifier (letters, digits and underscores, starting with a letter)"
     }
-}
-
-proc ::rocsyn::netlist_nets {netlist} {
-    set nets [dict create]
-    foreach port [dict get $netlist ports] {dict set nets $port 1}
-    foreach device [dict get $netlist devices] {
-        foreach terminal {d g s} {dict set nets [dict get $device $terminal] 1}
-    }
-    return [dict keys $nets]
 }
 
 # The widest cell that still fits between two taps of a row.

@@ -18,7 +18,7 @@ rocsyn::views tspc_mdff
 
 `rules load` reads the rule values from the kit's KLayout DRC deck, `template load` reads the row template, and `synth` writes the layout and the LVS reference. `check` runs the sign-off checks on that one cell, and `views` writes its LEF, Liberty, Verilog and datasheet entries.
 
-`synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the CI run of the synthesiser repairs, held to two cores with `taskset -c 0,1`, tap took 0.8 s and tspc_mdff at drive 2 took 27.6 s.
+`synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the first CI run of the synthesiser repairs, held to two cores with `taskset -c 0,1`, tap took 0.8 s and tspc_mdff at drive 2 took 27.6 s.
 
 ### Options of synth
 
