@@ -78,7 +78,8 @@ $(BUILD)/study/ripple16/spec/values.csv: bench/ripple16.sp signoff/rocsyn.toml $
 $(BUILD)/study/compare/spec/values.csv: bench/compare.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
 	signoff sim signoff/rocsyn.toml compare -D build=$(BUILD) --out $(BUILD)/study/compare -j 2
 	@echo '$(PACKAGE); puts [join [rocsyn::compare::cross_check {$(dir $@)} \
-	    {$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}] "\n"]' | tclsh
+	    {$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} \
+	    [rocsyn::compare::lef_files {$(BUILD)/lef/tspc_mdff.lef}]] "\n"]' | tclsh
 
 # The toggle searches of tspc_mdff, outside study and CI while ngspice stops
 # some of their long quiet runs (see signoff/pending).

@@ -62,9 +62,10 @@ First review
        junction-only value, the drop from the natural start and a two-run
        charge-sharing difference are reported beside it. A row that still
        misses is listed, never loosened.
-     - The droop row at tt and ss in CI (error 2.29 % and 2.05 %, with the
-       junction-only value 38.5 % and 34.5 % off), and the droop tests droop-hand-1 to 4
-       of the hand model against a round-number hand calculation.
+     - The droop row at tt and ss in CI (error 0.49 % and 0.67 % on the
+       layout of F3, with the junction-only value 61.6 % and 58.9 % off), and
+       the droop tests droop-hand-1 to 4 of the hand model against a
+       round-number hand calculation.
    * - R5
      - The uncontacted pitch cannot hold two gate pads.
      - At n1 of tspc_mdff both MP1 and MPS2 need a pad in the one row that has
@@ -215,7 +216,8 @@ of a fresh reviewer, whose findings follow the table.
        every contacted junction at the 0.68 um crossing pitch. tspc_mdff at
        drive 2 routed at 7.20 um in the last CI run of this issue (placement
        6, relaxed), where its densest placement is 6.24 um. Since L1 it
-       routes at 6.72 um (relaxed) against a densest 5.76 um.
+       routed at 6.72 um (relaxed) against a densest 5.76 um, and since F3
+       to F5 it routes at 5.76 um (relaxed) against a densest 5.28 um.
      - drc, lvs and lef of tspc_mdff in CI. The block-level cost is shown by
        the routed check of div16 in the block issue.
    * - R18
@@ -608,8 +610,9 @@ Charge-sharing study
      - By charge conservation of the island n1 plus y2, a capacitor from y2
        to D starts with no charge and is counted in Cn1, and MP1's n1-side
        overlap, which starts at -VDD, is counted as C (Vf + VDD) / Vf. The
-       hand drop is then 313 mV at tt (2.29 %) and 284 mV against 278 mV at
-       ss (2.05 %).
+       hand drop was then 313 mV at tt (2.29 %) and 284 mV against 278 mV at
+       ss (2.05 %). On the layout of F3 it is 276 mV against 277 mV at tt
+       (0.49 %) and 246 mV against 247 mV at ss (0.67 %).
      - The droop row in CI, and droop tests droop-hand-1 to 4.
    * - C2
      - The toggle searches of tspc_mdff do not finish.
@@ -639,31 +642,197 @@ Layout faults and the comparison
      - Fix, or reason for none
      - Covered by
    * - F1
-     - The planted spacing fault changes nothing in tspc_mdff.
+     - The planted spacing fault changed nothing in tspc_mdff.
      - With the rule table returning Gat_b 0.005 um short, the rebuilt
-       tspc_mdff is the same as the real one (the XOR of the two GDS files
-       is empty) and signoff's faults check reports that no item of drc went
-       from pass to fail. The two-pad pitch at n1 (gate pad plus Gat.b,
-       0.48 um) is never the binding one: the NMOS row under the D and CLK
-       columns holds a contacted junction there (VSS in the densest
-       placement, 0.51 um, and y1 in the relaxed placement that routes,
-       1.02 um), so n1's pitch is set by that row. This also leaves n1 of
-       the built cell wider than the plan meant.
+       tspc_mdff was the same as the real one (the XOR of the two GDS files
+       was empty) and signoff's faults check reported that no item of drc
+       went from pass to fail. The two-pad pitch at n1 (gate pad plus Gat.b,
+       0.48 um) was never the binding one: the NMOS row under the D and CLK
+       columns held a contacted junction there (VSS in the densest
+       placement, 0.51 um, and y1 in the relaxed placement that routed,
+       1.02 um), so n1's pitch was set by that row and n1 was drawn wider
+       than the plan meant.
      - medium
-     - None. The fault stays as the specification words it, and its miss is
-       the pending row ``rocsyn:faults:spacing_lowered``. The design is not
-       changed to make it visible.
-     - Not covered.
+     - The placer now keeps a private junction at its own pitch where the
+       other row would widen it (F3). n1 and n2 of the routed tspc_mdff are
+       drawn at 0.48 um, and with the fault at 0.475 um, which fails Gat.b
+       at six places. The fault itself is unchanged.
+     - The faults check in CI (``spacing_lowered`` must fail drc).
    * - F2
      - The clock energy of a flip-flop with D held depends on D.
-     - tspc_mdff draws 9.3 fJ a cycle with D held low and 0.009 fJ with D
-       held high at tt. Only with D low does y1 stay high, so that y2 is
-       discharged in every high phase and precharged in every low one. A mean
-       of the two hides a factor of 1000.
+     - tspc_mdff draws 8.9 fJ a cycle with D held low and 0.021 fJ with D
+       held high at tt (``make study`` on the layout of F3). Only with D low
+       does y1 stay high, so that y2 is discharged in every high phase and
+       precharged in every low one. A mean of the two hides a factor of
+       about 400.
      - low
      - The datasheet's comparison lists D held low and D held high apart,
        with their mean.
      - The compare bench in ``make study``.
+   * - F3
+     - Paired columns widen a private junction over a contact in the other
+       row.
+     - A column held one gate net with at most one finger a row, and a lone
+       finger was allowed only where its gate net had no partner left in the
+       other row. A series node such as n1 of tspc_mdff, or m of a NOR2, then
+       took the pitch of the contact under it (0.51 um) or the 0.68 um
+       crossing pitch of the relaxed style.
+     - high
+     - A lone finger is also offered where it closes a private junction of
+       its own row and every partner from the other row would widen that
+       junction. The cost gains the stretch (drawn pitch less own pitch,
+       summed over uncontacted junctions) after the width. After the 24
+       relaxed placements the synthesiser routes 12 more of the old kind
+       (style ``paired``), so a cell that routed before still routes.
+       tspc_mdff at drive 2 routes at 5.76 um (placement 4, relaxed) instead
+       of 6.72 um, with n1 and n2 at 0.48 um.
+     - Placer tests place-lone-1 to 4 and place-tspc-4, the synthesis cases
+       case_stack_over_pair and case_stack_over_stack at drive 1 and 2 in
+       CI, and drc, lvs and abutment of tspc_mdff in CI.
+   * - F4
+     - The search dropped a repeated state whatever its width.
+     - The record of states already searched was written into the search
+       context as a flat list, so that each new entry became two entries of
+       that dictionary and a later state with the same fingers placed read
+       its own x as the earlier density. Every state seen before was
+       dropped. The stacked case at drive 2 came out 3.36 um wide where
+       2.88 um fits. The key also left out whether the last column holds its
+       own pad, which sets the least pitch of the next column.
+     - high
+     - The record is an array keyed by state, holding x, density and
+       stretch, and the key holds the pad of the last column and the room of
+       the last contacts on the right. The wiring length is not part of the
+       test, so the fourth cost key is still a heuristic.
+     - place-seen-1 and 2.
+   * - F5
+     - The lower bound of the search passed the width of finished
+       placements.
+     - The bound added the two-pad pitch (0.48 um) for every column still to
+       come, but a private junction with one pad or none is 0.395 or
+       0.31 um, and lone fingers of one gate stand 0.03 um apart in two rows.
+       Placements as narrow as the best were cut, and which ones depended on
+       the number of placements kept.
+     - high
+     - The bound takes each row alone, with its remaining fingers at the
+       least pitch of that row (gate length plus Gat.b). With it the first 20
+       placements of each style are the same whether 24 or 40 are kept.
+     - place-bound-1 and 2.
+
+Review of the placer change
+---------------------------
+
+F3 to F5 change the placer of the plan, so one fresh reviewer read the
+requirements, the plan and a description of the change with its measured
+figures, without the code. Every finding below was reached by reasoning. Our
+answer to each, with the run or test behind it, is in the last two columns.
+The figures of the new layout are from the rebuild of the library in this
+issue (``make``, ``make update-views``, ``make study``) unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 30 7 25 20
+
+   * - Item
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - Few of the kept placements route.
+     - Each lone finger adds a column, a pad in the one pad row and a wire
+       for the split gate, which the density key does not count. Cells with
+       many private nets could fill every try with placements that do not
+       route, where the old rule routed.
+     - high
+     - The 12 best placements of the old rule (``paired``) are routed after
+       the 24 relaxed ones, so a cell that routed before still routes. The
+       risk is real: routing all 40 kept placements of each style of
+       tspc_mdff at drive 2 (before F4 and F5) routed 0 dense, 3 relaxed and
+       6 paired ones. Since F5, tspc_mdff routes at placement 4.
+     - tspc_mdff in CI. No cell in CI reaches the paired placements, so the
+       fallback itself is not covered.
+   * - P2
+     - Synthesis and search take longer.
+     - The exhaustive search grows with lone fingers, and the fault rebuilds
+       synthesise tspc_mdff three more times in CI.
+     - high
+     - A lone finger is offered only where every partner would widen the
+       junction it closes. Search of tspc_mdff at drive 2 takes 7 s dense and
+       12 s relaxed in tclsh (was 0.7 and 1.0 s), at drive 4 48 s and 79 s
+       (was 6.5 s and 7.2 s). Its synthesis took 29 s on two cores, about as
+       before, because it routes at the fourth placement.
+     - The CI stage table below.
+   * - P3
+     - The stretch could favour a private net split into two contacted
+       islands.
+     - Stretch counts only uncontacted junctions, so a split n1 would score
+       zero.
+     - high
+     - None needed. The placer only continues a row on its private net in the
+       next column, so a private net is always one shared junction.
+     - place-tspc-5.
+   * - P4
+     - The other row's needs could be missed across a lone column.
+     - A break or contact in the other row spans the lone column, and pads
+       could face different ways in the two rows.
+     - high
+     - None needed. Each row's pitch is taken from its own last finger,
+       wherever it stands, and a pad belongs to a column, not to a row.
+     - drc, lvs and abutment of tspc_mdff, case_stack_over_pair and
+       case_stack_over_stack (private nets in both rows) at drive 1 and 2 in
+       CI.
+   * - P5
+     - The greedy search above 16 fingers could come out wider.
+     - The stretch could pick a lone finger whose partner then needs a
+       column of its own.
+     - medium
+     - None needed so far. tspc_mdff placed dense and relaxed at drive 1, 2,
+       3, 4, 6, 8 and 12 is never wider than with the old rule, and up to
+       0.96 um narrower (dense at drive 6 and 12), in tclsh runs that are
+       not part of CI.
+     - Not covered in CI.
+   * - P6
+     - The test for repeated states could cut the narrowest placement.
+     - States were compared without all that decides the next pitch.
+     - medium
+     - Found true and worse than suspected: F4 and F5.
+     - place-seen-1 and 2, place-bound-1 and 2.
+   * - P7
+     - Stretch before density adds columns and clock load.
+     - A split CLK gate adds a pad and wiring.
+     - medium
+     - Kept as it is, because n1 and n2 fall from 0.51 to 1.02 um to
+       0.48 um and the cell from 6.72 to 5.76 um. The cost was measured: CLK
+       capacitance 4.53 against 4.24 fF at tt, clock pin charge times VDD
+       6.59 against 6.16 fJ, CLK to Q rising 138 against 128 ps, while the
+       clock energy with D held falls from 4.68 to 4.48 fJ and the highest
+       toggle frequency rises from 3.36 to 3.55 GHz.
+     - The datasheet and the comparison in ``make study``.
+   * - P8
+     - Catching the spacing fault depends on the ranking.
+     - A later change of the cost or the router could bring the miss back.
+     - medium
+     - The synthesis report gives the drawn pitch of each uncontacted
+       junction and how far it is drawn over its own. The faults check
+       fails CI if the fault is no longer caught.
+     - The faults check in CI, place-tspc-4.
+   * - P9
+     - The stretch does not see n3.
+     - n3 joins three terminals, so it is contacted and outside the key, and
+       lone columns in the NMOS row can stretch it. Cn3 adds to the drop of
+       qb when CLK rises.
+     - low
+     - None. Cn3 and the qb drop are not reported.
+     - Not covered.
+   * - P10
+     - Folded series stacks gain nothing.
+     - A folded stack device gives its series node three or more terminals,
+       so it is contacted.
+     - low
+     - None. It is a limit of the folding rule.
+     - Not covered.
 
 CI stage times
 ==============

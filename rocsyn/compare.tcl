@@ -29,13 +29,13 @@ proc ::rocsyn::compare::number {text} {
 }
 
 # AREA FROM THE LEF
-proc ::rocsyn::compare::lef_files {} {
+proc ::rocsyn::compare::lef_files {{library lef/rocsyn_dense.lef}} {
     variable lefs
     if {[llength $lefs]} {return $lefs}
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "rocsyn::compare: PDK_ROOT is not set, so the LEF of sg13g2_dfrbp_1 cannot be found"
     }
-    return [list tspc_mdff lef/rocsyn_dense.lef \
+    return [list tspc_mdff $library \
         sg13g2_dfrbp_1 [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]
 }
 

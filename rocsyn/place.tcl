@@ -1,7 +1,7 @@
 namespace eval ::rocsyn::place {
     variable exhaustive_limit 16     ;# fingers; above this the search is greedy
     variable rails {VDD VSS}
-    variable alternatives 12         ;# complete placements kept for the router
+    variable alternatives 24         ;# complete placements kept for the router
 }
 
 # FINGERS
@@ -97,16 +97,18 @@ proc ::rocsyn::place::private_nets {netlist fingers} {
 proc ::rocsyn::place::place {netlist {style dense}} {
     variable exhaustive_limit
     variable context
-    if {$style ni {dense relaxed}} {error "placement style must be dense or relaxed, not '$style'"}
+    if {$style ni {dense relaxed paired}} {error "placement style must be dense, relaxed or paired, not '$style'"}
     set fingers [fingers $netlist]
     set fingers [lsort -command compare_fingers $fingers]
     set private [private_nets $netlist $fingers]
     set exhaustive [expr {[llength $fingers] <= $exhaustive_limit}]
+    variable seen
+    array unset seen
     set context [dict create fingers $fingers private $private \
-        ports [dict get $netlist ports] best {} bestcost {} nodes 0 seen {} \
-        exhaustive $exhaustive kept {} style $style]
+        ports [dict get $netlist ports] best {} bestcost {} nodes 0 \
+        exhaustive $exhaustive kept {} style $style lone [expr {$style ne "paired"}]]
 
-    search [dict create columns {} used {} xs {} last {p "" n ""} density 0]
+    search [dict create columns {} used {} xs {} last {p "" n ""} density 0 stretch 0]
     set kept [dict get $context kept]
     if {![llength $kept]} {error "placement found no column order"}
     set result {}
@@ -128,6 +130,7 @@ proc ::rocsyn::place::compare_fingers {a b} {
 
 proc ::rocsyn::place::search {state} {
     variable context
+    variable seen
     dict incr context nodes
     set fingers [dict get $context fingers]
     set used [dict get $state used]
@@ -144,14 +147,14 @@ proc ::rocsyn::place::search {state} {
         set key [state_key $state]
         set x [lindex [dict get $state xs] end]
         set density [dict get $state density]
-        set seen [dict get $context seen]
-        if {[dict exists $seen $key]} {
-            foreach pair [dict get $seen $key] {
-                lassign $pair px pdensity
-                if {$px <= $x && $pdensity <= $density} return
+        set stretch [dict get $state stretch]
+        if {[info exists seen($key)]} {
+            foreach item $seen($key) {
+                lassign $item px pdensity pstretch
+                if {$px <= $x && $pdensity <= $density && $pstretch <= $stretch} return
             }
         }
-        dict lappend context seen $key [list $x $density]
+        lappend seen($key) [list $x $density $stretch]
     }
 
     set candidates [candidates $state]
@@ -207,19 +210,26 @@ proc ::rocsyn::place::keep {columns cost} {
     dict set context bestcost [expr {[llength $list] < $alternatives ? "" : [lindex $list end 0]}]
 }
 
-# what the rest of the search depends on: the fingers used, the last finger
-# of each row with its distance back from the last column, and that column
+# What the rest of the search depends on: the fingers used, the last finger
+# of each row with its distance back from the last column and the room its
+# column's contacts take on the right, the last column's gate and whether
+# that column holds a pad. The pad decides the next column's least pitch,
+# and two states that differ only there must both be searched.
 proc ::rocsyn::place::state_key {state} {
     set xs [dict get $state xs]
     set x [lindex $xs end]
+    set columns [dict get $state columns]
     set key [list [lsort -integer [dict keys [dict get $state used]]]]
     foreach side {p n} {
         set last [dict get $state last $side]
         if {$last eq ""} {lappend key -; continue}
         lassign $last entry index
-        lappend key [dict get $entry index] [dict get $entry right] [expr {$x - [lindex $xs $index]}]
+        lappend key [dict get $entry index] [dict get $entry right] [expr {$x - [lindex $xs $index]}] \
+            [end_extra [lindex $columns $index] right]
     }
-    lappend key [dict get [lindex [dict get $state columns] end] gate]
+    set count [llength $columns]
+    set gate [dict get [lindex $columns end] gate]
+    lappend key $gate [expr {$count == 1 || [dict get [lindex $columns end-1] gate] ne $gate}]
     return $key
 }
 
@@ -267,6 +277,7 @@ proc ::rocsyn::place::candidates {state} {
         dict set pending $side $net
     }
 
+    set lone [dict get $context lone]
     set result {}
     dict for {gate list} $choices {
         set pchoices {{}}
@@ -278,15 +289,26 @@ proc ::rocsyn::place::candidates {state} {
         foreach pindex $pchoices {
             foreach nindex $nchoices {
                 if {$pindex eq "" && $nindex eq ""} continue
-                # a lone finger only where the gate net has no partner left in the other row
-                if {$pindex eq "" && [llength $pchoices] > 1} continue
-                if {$nindex eq "" && [llength $nchoices] > 1} continue
+                # A lone finger only where the gate net has no partner left
+                # in the other row, or where it closes a private junction of
+                # its own row (see widened below). The paired style keeps to
+                # the first rule alone.
+                set closing ""
+                if {$pindex eq "" && [llength $pchoices] > 1} {
+                    if {!$lone || [dict get $pending n] eq ""} continue
+                    set closing n
+                }
+                if {$nindex eq "" && [llength $nchoices] > 1} {
+                    if {!$lone || [dict get $pending p] eq ""} continue
+                    set closing p
+                }
                 foreach porient [orientations $fingers $pindex [dict get $last p]] {
                     foreach norient [orientations $fingers $nindex [dict get $last n]] {
                         set column [dict create gate $gate \
                             p [entry $fingers $pindex $porient] \
                             n [entry $fingers $nindex $norient]]
                         if {![private_fits $column $pending $private]} continue
+                        if {$closing ne "" && ![widened $state $column $closing $nchoices $pchoices $pending]} continue
                         set score [step_score $last $column]
                         lappend result [list $score $column]
                     }
@@ -295,6 +317,30 @@ proc ::rocsyn::place::candidates {state} {
         }
     }
     return [lsort -index 0 -integer $result]
+}
+
+# A lone finger that closes a private junction is offered only when every
+# partner from the other row would widen that junction past its own pitch,
+# so the search does not grow where pairing costs nothing.
+proc ::rocsyn::place::widened {state column side nchoices pchoices pending} {
+    variable context
+    set fingers [dict get $context fingers]
+    set private [dict get $context private]
+    set other [expr {$side eq "p" ? "n" : "p"}]
+    set partners [expr {$other eq "n" ? $nchoices : $pchoices}]
+    set last [dict get $state last $other]
+    set previous [expr {$last eq "" ? "" : [lindex $last 0]}]
+    set before [dict get $state stretch]
+    foreach index $partners {
+        if {$index eq ""} continue
+        foreach orient [orientations $fingers $index $previous] {
+            set paired $column
+            dict set paired $other [entry $fingers $index $orient]
+            if {![private_fits $paired $pending $private]} continue
+            if {[dict get [advance $state $paired] stretch] == $before} {return 0}
+        }
+    }
+    return 1
 }
 
 proc ::rocsyn::place::partner_placed {fingers used net self} {
@@ -392,6 +438,7 @@ proc ::rocsyn::place::advance {state column} {
         }
     }
     set pads [expr {$haspad + $padbefore}]
+    set own {}
     foreach side {p n} {
         set entry [dict get $column $side]
         if {$entry eq ""} continue
@@ -399,12 +446,13 @@ proc ::rocsyn::place::advance {state column} {
         if {$previous eq ""} continue
         lassign $previous pentry pindex
         set kind [junction_kind $pentry $entry [expr {$pindex == $index - 1}] $private]
-        if {$kind eq "contacted" && [dict get $context style] eq "relaxed"} {set kind relaxed}
+        if {$kind eq "contacted" && [dict get $context style] ne "dense"} {set kind relaxed}
         set step [expr {[dict get $pentry w] != [dict get $entry w]}]
         set pitch [::rocsyn::template::gate_pitch $kind [dict get $pentry l] [dict get $entry l] $pads $step]
         if {$kind eq "break"} {
             incr pitch [expr {[end_extra [lindex $columns $pindex] right] + $extra}]
         }
+        if {$kind eq "uncontacted"} {lappend own $pitch}
         set x [expr {max($x, [lindex $xs $pindex] + $pitch)}]
     }
     # a net on both rows between the same two columns goes straight through the middle
@@ -418,6 +466,10 @@ proc ::rocsyn::place::advance {state column} {
     }
     if {$index > 0} {
         dict set state density [expr {max([dict get $state density], [open_nets [dict get $state used]])}]
+    }
+    # how much wider than its own pitch each uncontacted junction is drawn
+    foreach pitch $own {
+        dict incr state stretch [expr {$x - [lindex $xs end] - $pitch}]
     }
     dict lappend state xs $x
     dict lappend state columns $column
@@ -458,9 +510,9 @@ proc ::rocsyn::place::right_edge {state} {
 }
 
 proc ::rocsyn::place::positions {columns} {
-    set state [dict create columns {} used {} xs {} last {p "" n ""} density 0]
+    set state [dict create columns {} used {} xs {} last {p "" n ""} density 0 stretch 0]
     foreach column $columns {set state [advance $state $column]}
-    return [list [dict get $state xs] [right_edge $state]]
+    return [list [dict get $state xs] [right_edge $state] [dict get $state stretch]]
 }
 
 # A net that ends both diffusion rows on the same side of a column runs
@@ -512,7 +564,7 @@ proc ::rocsyn::place::crossing_net {left right private} {
 # then the summed net spans, then the name order.
 proc ::rocsyn::place::cost {columns} {
     variable context
-    lassign [positions $columns] xs right
+    lassign [positions $columns] xs right stretch
     set site [::rocsyn::nm [::rocsyn::tpl site_width]]
     set width [expr {($right + $site - 1) / $site * $site}]
     set private [dict get $context private]
@@ -561,30 +613,56 @@ proc ::rocsyn::place::cost {columns} {
             lappend key [expr {$entry eq "" ? "-" : "[dict get $entry id]/[dict get $entry left]"}]
         }
     }
-    return [list $width $density $wire [join $key " "]]
+    return [list $width $stretch $density $wire [join $key " "]]
 }
 
 proc ::rocsyn::place::better {a b} {
-    foreach x [lrange $a 0 2] y [lrange $b 0 2] {
+    foreach x [lrange $a 0 3] y [lrange $b 0 3] {
         if {$x != $y} {return [expr {$x < $y}]}
     }
-    return [expr {[string compare [lindex $a 3] [lindex $b 3]] < 0}]
+    return [expr {[string compare [lindex $a 4] [lindex $b 4]] < 0}]
 }
 
-# Width so far plus the least pitch of every column still to come, rounded up
-# to whole sites as the final cost is.
+# Width so far, or in each row the fingers still to come at the least pitch
+# that row allows (Gat.b and no pad between), whichever is wider, rounded up
+# to whole sites as the final cost is. Lone fingers can stand a few grid
+# steps apart in different rows, so only the pitch within one row bounds.
 proc ::rocsyn::place::lower_bound {state} {
     variable context
     set used [dict get $state used]
-    set rows {p 0 n 0}
+    set counts {p 0 n 0}
+    set shortest {}
     set index 0
     foreach finger [dict get $context fingers] {
-        if {![dict exists $used $index]} {dict incr rows [dict get $finger type]}
+        if {![dict exists $used $index]} {
+            set side [dict get $finger type]
+            dict incr counts $side
+            set length [dict get $finger l]
+            if {![dict exists $shortest $side] || $length < [dict get $shortest $side]} {
+                dict set shortest $side $length
+            }
+        }
         incr index
     }
-    set more [expr {max([dict get $rows p], [dict get $rows n])}]
-    set pitch [expr {[::rocsyn::geom gate_pad] + [::rocsyn::geom poly_space]}]
-    set estimate [expr {[right_edge $state] + $more * $pitch}]
+    set poly [::rocsyn::geom poly_space]
+    set end [::rocsyn::geom diffusion_end]
+    set estimate [right_edge $state]
+    foreach side {p n} {
+        set count [dict get $counts $side]
+        if {!$count} continue
+        set length [dict get $shortest $side]
+        set last [dict get $state last $side]
+        set pitch [expr {$length + $poly}]
+        set reach [expr {$length / 2 + $end + [side_margin $side]}]
+        if {$last eq ""} {
+            set far [expr {$reach + ($count - 1) * $pitch}]
+        } else {
+            lassign $last entry at
+            set pitch [expr {min($pitch, ([dict get $entry l] + $length) / 2 + $poly)}]
+            set far [expr {[lindex [dict get $state xs] $at] + $count * $pitch}]
+        }
+        set estimate [expr {max($estimate, $far + $reach)}]
+    }
     set site [::rocsyn::nm [::rocsyn::tpl site_width]]
     return [expr {($estimate + $site - 1) / $site * $site}]
 }
@@ -592,7 +670,7 @@ proc ::rocsyn::place::lower_bound {state} {
 # RESULT
 proc ::rocsyn::place::finish {netlist fingers private columns nodes exhaustive} {
     variable context
-    lassign [positions $columns] xs right
+    lassign [positions $columns] xs right stretch
     set site [::rocsyn::nm [::rocsyn::tpl site_width]]
     set natural $right
     set width [expr {($natural + $site - 1) / $site * $site}]
@@ -664,7 +742,7 @@ proc ::rocsyn::place::finish {netlist fingers private columns nodes exhaustive} 
     return [dict create cell [dict get $netlist name] ports [dict get $netlist ports] \
         columns $placed junctions $junctions trails $trails width $width \
         style [dict get $context style] \
-        private $private uncontacted [lsort $uncontacted] nodes $nodes \
+        private $private uncontacted [lsort $uncontacted] stretch $stretch nodes $nodes \
         exhaustive $exhaustive fingers [llength $fingers] fingerlist $fingers]
 }
 

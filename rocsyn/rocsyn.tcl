@@ -5,7 +5,7 @@ namespace eval ::rocsyn {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [file join $root build]
     variable library [file join $root library.tcl]    ;# the manifest
-    variable tries {dense 2 relaxed 12}    ;# placements routed before giving up
+    variable tries {dense 2 relaxed 24 paired 12}    ;# placements routed before giving up
     variable workers [expr {min(4, max(1, [exec nproc]))}]    ;# routing processes at a time
     if {[info exists ::env(ROCSYN_WORKERS)] && $::env(ROCSYN_WORKERS) ne ""} {
         set workers $::env(ROCSYN_WORKERS)
@@ -394,13 +394,18 @@ proc ::rocsyn::views {args} {
     lappend written $path
     # the counter's table is named from the root, as the datasheet prints it
     set path [file normalize [file join $out doc datasheet.md]]
+    # The comparison takes tspc_mdff's area from the library LEF just
+    # written, not from the committed one, which may be a build behind.
     set here [pwd]
     cd $root
+    set saved $compare::lefs
     try {
+        set compare::lefs [compare::lef_files [file join $relative lef rocsyn_dense.lef]]
         datasheet::write $path $cells $results -counter [file join $relative study ripple16 spec values.csv] \
             -toggle [file join $relative study toggle_search spec values.csv] \
             -compare [file join $relative study compare spec values.csv]
     } finally {
+        set compare::lefs $saved
         cd $here
     }
     lappend written $path
@@ -526,20 +531,29 @@ proc ::rocsyn::check_fit {placement cell drive} {
 
 # The densest placements are routed first; when none of them routes, the
 # relaxed ones, whose contacted junctions all leave room for a wire through
-# the middle, are tried in their order. Placements are routed by worker
+# the middle, are tried in their order, and last the relaxed ones that pair
+# every gate as far as the rows allow (no lone finger at a private junction),
+# which use fewer columns and pads. Placements are routed by worker
 # processes, several at a time, and the first in order that routes is taken,
 # so the result does not depend on how many run at once.
 proc ::rocsyn::place_and_route {netlist {drive 1}} {
     variable tries
     set cell [dict get $netlist name]
     set candidates {}
-    foreach style {dense relaxed} {
+    set tried {}
+    dict for {style count} $tries {
         set placement [place::place $netlist $style]
         if {$style eq "dense"} {check_fit $placement $cell $drive}
         set list [concat [list $placement] [dict get $placement alternatives]]
-        set list [lrange $list 0 [expr {[dict get $tries $style] - 1}]]
+        set list [lrange $list 0 [expr {$count - 1}]]
         set list [lmap candidate $list {
             if {[dict get $candidate width] > [widest_cell]} continue
+            set candidate
+        }]
+        set fitting [llength $list]
+        set list [lmap candidate $list {
+            if {[dict get $candidate columns] in $tried} continue
+            lappend tried [dict get $candidate columns]
             set candidate
         }]
         foreach candidate $list {
@@ -550,6 +564,8 @@ proc ::rocsyn::place_and_route {netlist {drive 1}} {
             set widest [um [dict get [lindex $list end] width]]
             set range [expr {$narrowest eq $widest ? $narrowest : "$narrowest to $widest"}]
             say $cell "[llength $list] $style placements, $range um wide"
+        } elseif {$fitting} {
+            say $cell "no $style placement that was not tried already"
         } else {
             say $cell "no $style placement fits between two taps"
         }
@@ -805,7 +821,13 @@ proc ::rocsyn::write_report {cell result out} {
     foreach trail [dict get $placement trails] {
         puts $handle "trail       [lindex $trail 0]: [join [lindex $trail 1] { }]"
     }
-    puts $handle "uncontacted [join [dict get $placement uncontacted] { }]"
+    set pitches [lmap net [dict get $placement uncontacted] {
+        format "%s %s um" $net [um [place::junction_pitch $placement $net]]
+    }]
+    if {[llength $pitches]} {
+        lappend pitches "[um [dict get $placement stretch]] um over their own pitch"
+    }
+    puts $handle "uncontacted [join $pitches {, }]"
     puts $handle "placement   [dict get $result attempts] routed"
     puts $handle "passes      [dict get $routing passes]"
     puts $handle "vias        [dict get $routing vias]"

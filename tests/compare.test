@@ -160,4 +160,10 @@ test compare-load-3 {a diffusion on the pin, no gate on it or a pin that is no p
         [catch {load clocked -pin CK} third] $third
 } -result {1 {rocsyn::compare: device X1 has its source on CLK} 1 {rocsyn::compare: no gate on CLK} 1 {rocsyn::compare: CK is not a port of clocked}}
 
+test compare-lef-1 {tspc_mdff's area is read from the LEF named, by default the committed library LEF} -body {
+    set named [rocsyn::compare::lef_files build/lef/tspc_mdff.lef]
+    set default [rocsyn::compare::lef_files]
+    list [dict get $named tspc_mdff] [dict get $default tspc_mdff] [string match *sg13g2_stdcell.lef [dict get $named sg13g2_dfrbp_1]]
+} -result {build/lef/tspc_mdff.lef lef/rocsyn_dense.lef 1}
+
 cleanupTests

@@ -110,10 +110,9 @@ test place-tspc-3 {the PMOS row asks the two-pad uncontacted pitch at n1} -body 
     list $asked [rocsyn::template::gate_pitch uncontacted 130 130]
 } -result {{uncontacted 480} 480}
 
-test place-tspc-4 {the placed gate pitch at n1 is at least the two-pad uncontacted pitch} -body {
-    set pitches [rocsyn::place::junction_pitch $placed n1]
-    list [llength $pitches] [expr {[lindex $pitches 0] >= [rocsyn::template::gate_pitch uncontacted 130 130]}]
-} -result {1 1}
+test place-tspc-4 {n1 is drawn at the two-pad uncontacted pitch, not widened by the NMOS row} -body {
+    list [rocsyn::place::junction_pitch $placed n1] [rocsyn::template::gate_pitch uncontacted 130 130]
+} -result {480 480}
 
 test place-tspc-5 {every junction of a private net is shared by adjacent columns} -body {
     set wrong {}
@@ -261,29 +260,139 @@ test place-greedy-3 {the bound is restored after the greedy tests} -body {
     list $rocsyn::place::exhaustive_limit [dict get [rocsyn::place::place $tspc] exhaustive]
 } -result {16 1}
 
+# A PRIVATE JUNCTION OVER A CONTACT
+# The series PMOS pair of a NOR2 shares m, and the parallel NMOS pair under
+# it shares a contacted Y. Paired columns would draw m at the contacted
+# 0.51 um; a lone finger keeps it at 0.48 um in the same three sites.
+
+set stack [case stack_over_pair.spice]
+set stacked [rocsyn::place::place $stack]
+
+proc paired {placement} {
+    foreach column [dict get $placement columns] {
+        if {[dict get $column p] eq "" || [dict get $column n] eq ""} {return 0}
+    }
+    return 1
+}
+
+test place-lone-1 {m is drawn at the two-pad uncontacted pitch in three sites} -body {
+    list [dict get $stacked uncontacted] [rocsyn::place::junction_pitch $stacked m] [dict get $stacked width]
+} -result {m 480 1920}
+
+test place-lone-2 {the finger that closes m stands alone in its column} -body {
+    set junction [lindex [junctions_of $stacked m] 0]
+    set column [lindex [dict get $stacked columns] [column_of $stacked [dict get $junction right]]]
+    list [dict get $junction row] [expr {[dict get $column p] ne ""}] [dict get $column n]
+} -result {p 1 {}}
+
+test place-lone-3 {paired columns, kept as an alternative, stretch m by 0.03 um} -body {
+    set found {}
+    foreach item [dict get $stacked alternatives] {
+        if {[paired $item]} {
+            lassign [rocsyn::place::positions [dict get $item columns]] xs right stretch
+            lappend found [rocsyn::place::junction_pitch $item m] $stretch
+            break
+        }
+    }
+    set found
+} -result {510 30}
+
+test place-lone-4 {a gate with no private junction pending keeps its two fingers in one column} -body {
+    set placement [rocsyn::place::place [case inv_1.spice]]
+    list [llength [dict get $placement columns]] [paired $placement]
+} -result {1 1}
+
+# LOWER BOUND
+# The bound taken at every step of a finished placement must not pass its
+# width, or the search drops placements as narrow as the best.
+
+proc bounds_of {netlist} {
+    set placement [rocsyn::place::place $netlist]
+    set state [dict create columns {} used {} xs {} last {p "" n ""} density 0 stretch 0]
+    set bounds {}
+    foreach column [dict get $placement columns] {
+        set state [rocsyn::place::advance $state $column]
+        lappend bounds [rocsyn::place::lower_bound $state]
+    }
+    list [dict get $placement width] $bounds
+}
+
+test place-bound-1 {the bound stays within the width while a lone finger closes m} -body {
+    lassign [bounds_of $stack] width bounds
+    list $width [lmap bound $bounds {expr {$bound <= $width}}]
+} -result {1920 {1 1 1}}
+
+test place-bound-2 {the bound stays within the width at every column of tspc_mdff} -body {
+    lassign [bounds_of $tspc] width bounds
+    lsort -unique [lmap bound $bounds {expr {$bound <= $width}}]
+} -result 1
+
+# PRIVATE JUNCTIONS IN BOTH ROWS
+# Series pairs in both rows on the same gates meet at one boundary, where
+# both rows ask the two-pad pitch.
+
+set both [case stack_over_stack.spice]
+
+test place-both-1 {m and k are drawn at the two-pad uncontacted pitch in paired columns} -body {
+    set placement [rocsyn::place::place $both]
+    list [dict get $placement uncontacted] [rocsyn::place::junction_pitch $placement m] \
+        [rocsyn::place::junction_pitch $placement k] [paired $placement] [dict get $placement width]
+} -result {{k m} 480 480 1 1920}
+
+# REPEATED STATES
+# At drive 2 the narrowest placement is 2.88 um. A search that drops a state
+# when the same fingers were placed before at a smaller x, whatever the x,
+# ends at 3.36 um.
+
+test place-seen-1 {the stacked case at drive 2 is placed in six sites} -body {
+    lassign [rocsyn::scale_drive $both 2] scaled
+    dict get [rocsyn::place::place $scaled] width
+} -result 2880
+
+test place-seen-2 {a last column with or without its own pad gives two states} -body {
+    set fingers [rocsyn::place::fingers $both]
+    set ids [lmap finger $fingers {dict get $finger id}]
+    set pa [lsearch -exact $ids MPA]
+    set na [lsearch -exact $ids MNA]
+    set first [dict create gate A p [rocsyn::place::entry $fingers $pa 1] n ""]
+    set second [dict create gate A p "" n [rocsyn::place::entry $fingers $na 0]]
+    set used [dict create $pa 1 $na 1]
+    set bridged [dict create columns [list $first $second] used $used xs {600 900} density 0 stretch 0 \
+        last [list p [list [dict get $first p] 0] n [list [dict get $second n] 1]]]
+    set alone [dict create columns [list $second] used $used xs {900} density 0 stretch 0 \
+        last [list p [list [dict get $first p] 0] n [list [dict get $second n] 0]]]
+    list [lindex [rocsyn::place::state_key $bridged] end] [lindex [rocsyn::place::state_key $alone] end]
+} -result {0 1}
+
 # COST ORDER
 
 test place-cost-1 {the narrower placement wins in either order} -body {
-    set narrow {4800 4 9000 {MPS1/y2 MNS1/n3}}
-    set wide {5280 2 3000 {MP1/n1 MN1/VSS}}
+    set narrow {4800 30 4 9000 {MPS1/y2 MNS1/n3}}
+    set wide {5280 0 2 3000 {MP1/n1 MN1/VSS}}
     list [rocsyn::place::better $narrow $wide] [rocsyn::place::better $wide $narrow]
 } -result {1 0}
 
-test place-cost-2 {at equal width the lower routing density wins in either order} -body {
-    set dense {5280 4 3000 a}
-    set sparse {5280 3 9000 b}
+test place-cost-2 {at equal width the smaller stretch wins in either order, whatever the density} -body {
+    set tight {5280 0 4 9000 b}
+    set stretched {5280 30 3 3000 a}
+    list [rocsyn::place::better $tight $stretched] [rocsyn::place::better $stretched $tight]
+} -result {1 0}
+
+test place-cost-3 {at equal width and stretch the lower routing density wins in either order} -body {
+    set dense {5280 0 4 3000 a}
+    set sparse {5280 0 3 9000 b}
     list [rocsyn::place::better $sparse $dense] [rocsyn::place::better $dense $sparse]
 } -result {1 0}
 
-test place-cost-3 {at equal width and density the shorter wiring wins in either order} -body {
-    set short {5280 3 3000 b}
-    set long {5280 3 3005 a}
+test place-cost-6 {at equal width, stretch and density the shorter wiring wins in either order} -body {
+    set short {5280 0 3 3000 b}
+    set long {5280 0 3 3005 a}
     list [rocsyn::place::better $short $long] [rocsyn::place::better $long $short]
 } -result {1 0}
 
 test place-cost-4 {equal costs fall back to the name order, and a cost is not better than itself} -body {
-    set first {5280 3 3000 {MN1/VSS MP1/n1}}
-    set second {5280 3 3000 {MN1/y1 MP1/n1}}
+    set first {5280 0 3 3000 {MN1/VSS MP1/n1}}
+    set second {5280 0 3 3000 {MN1/y1 MP1/n1}}
     list [rocsyn::place::better $first $second] [rocsyn::place::better $second $first] \
         [rocsyn::place::better $first $first]
 } -result {1 0 0}

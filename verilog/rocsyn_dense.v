@@ -23,13 +23,13 @@ module tspc_mdff (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.127914, 0.148082);
-    $setup(posedge D, posedge CLK, 0.053125);
-    $setup(negedge D, posedge CLK, 0.148437);
-    $hold(posedge CLK, posedge D, 0.0441406);
-    $hold(posedge CLK, negedge D, 0.0359375);
-    $width(posedge CLK, 0.124322);
-    $width(negedge CLK, 0.167465);
+    (posedge CLK => (Q : D)) = (0.138249, 0.148252);
+    $setup(posedge D, posedge CLK, 0.0566406);
+    $setup(negedge D, posedge CLK, 0.132422);
+    $hold(posedge CLK, posedge D, 0.0417969);
+    $hold(posedge CLK, negedge D, 0.046875);
+    $width(posedge CLK, 0.118104);
+    $width(negedge CLK, 0.153084);
   endspecify
 endmodule
 

@@ -40,13 +40,13 @@ The results are, for a cell CELL under the output folder:
 | gds/CELL.gds, mag/CELL.mag | the layout |
 | lef/CELL.lef | the abstract, with the DenseSite definition |
 | netlist/CELL.spice | the LVS reference: xschem's netlist with the drive applied, and a header naming the widened devices |
-| synth/CELL.report | the synthesis report: kind, schematic, drive and the widened devices, size, device and finger counts, diffusion trails, uncontacted junctions, the placement that routed, routing passes and vias |
+| synth/CELL.report | the synthesis report: kind, schematic, drive and the widened devices, size, device and finger counts, diffusion trails, uncontacted junctions with their drawn pitch and how far they are drawn over their own pitch, the placement that routed, routing passes and vias |
 | synth/CELL.rules | every rule key used, with its value and the deck file and line it came from |
 | synth/CELL.options | the schematic and drive of the run, which make compares with library.tcl |
 
 ### Largest drive
 
-A cell must fit between two taps of a row, so it may be at most the tap pitch (30 um) less the tap's width (0.96 um), 29.04 um wide. `synth` places the cell before it routes and refuses a drive whose densest placement is wider, naming the drive and the limit. Placed alone, tspc_mdff fits at drive 55 (28.80 um), and drive 56 gives 29.28 um. The router gives out long before that. In `rocsyn::synth` runs in tclsh, tspc_mdff routed at drive 1 and 2 and not at 3, 4 or 8, where every placement tried still had spacing faults or an unrouted Q after its passes. The library builds it at drive 2.
+A cell must fit between two taps of a row, so it may be at most the tap pitch (30 um) less the tap's width (0.96 um), 29.04 um wide. `synth` places the cell before it routes and refuses a drive whose densest placement is wider, naming the drive and the limit. Placed alone with the placer of this release (tclsh runs of `rocsyn::place::place`), tspc_mdff fits at drive 57 (28.80 um), and drive 58 gives 30.24 um. The router gives out long before that. In `rocsyn::synth` runs in tclsh, tspc_mdff routed at drive 1 and 2 and not at 3, 4 or 8, where every placement tried still had spacing faults or an unrouted Q after its passes. The library builds it at drive 2.
 
 ### Checking one cell
 
@@ -79,7 +79,7 @@ A cell must fit between two taps of a row, so it may be at most the tap pitch (3
 
 ### Routing processes
 
-Each `synth` routes its candidate placements in worker processes, four at a time or fewer on a machine with fewer cores. Set ROCSYN_WORKERS to another count, for example 1 when `make -j2` already runs two cells on a 2-core machine.
+Each `synth` routes its candidate placements in order until one routes: the two densest, then up to 24 relaxed ones (every contacted junction wide enough for a wire through it), then up to 12 relaxed ones that pair the gates of both rows wherever they can. The first two kinds keep each uncontacted junction at its own pitch where they can, with a lone finger in its column if the other row would widen it. The report names the placement that routed. The candidates are routed in worker processes, four at a time or fewer on a machine with fewer cores. Set ROCSYN_WORKERS to another count, for example 1 when `make -j2` already runs two cells on a 2-core machine.
 
 ## Blocks
 
@@ -158,13 +158,13 @@ The first release holds four cells, each drawn from its schematic by `synth` wit
 | cell | kind | function | drive | size (um) |
 |---|---|---|---|---|
 | inv_1 | row | Y = !A | 1 | 1.44 x 2.94 |
-| tspc_mdff | row | D flip-flop, rising edge | 2 | 6.72 x 2.94 |
+| tspc_mdff | row | D flip-flop, rising edge | 2 | 5.76 x 2.94 |
 | tap | tap | well and substrate ties | 1 | 0.96 x 2.94 |
 | fill | fill | rails, well and implant | 1 | 0.48 x 2.94 |
 
-In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2 and D/CLK faults are caught. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
+In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2, D/CLK and spacing faults are caught. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, and series pairs in both rows, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
 
-The library is not signed off. signoff ends SIGNOFF OPEN because the planted spacing fault changes nothing in tspc_mdff, so drc cannot catch it. signoff/pending lists that miss, the toggle searches that ngspice does not finish, the other eight cells, the prescaler and demo, the shuttle run and the next release's corners.
+signoff passes every check of the first release (inv_1, tspc_mdff, tap, fill and div16) and ends SIGNOFF PASS. No release is cut, because signoff/pending still lists what the specification holds beyond it: the other eight cells, the prescaler and demo, the shuttle run, the next release's corners, and the toggle searches that ngspice does not finish.
 
 doc/datasheet.md is the datasheet of the cells.
 

@@ -41,12 +41,12 @@ Delays, transitions and energies are given at an input slew of 30.0 ps and a loa
 
 Rising-edge D flip-flop without reset. Q takes the value of D at each rising edge of CLK.
 
-Area 19.8 um2.
+Area 16.9 um2.
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| D | input | 1.71 | 1.65 |
-| CLK | input | 4.24 | 4.12 |
+| D | input | 1.80 | 1.75 |
+| CLK | input | 4.53 | 4.41 |
 | Q | output | - | - |
 | VDD | power | - | - |
 | VSS | ground | - | - |
@@ -55,18 +55,18 @@ Input capacitance is the mean of the rising and falling values. Made by `make vi
 
 | figure | tt | ss |
 |---|---|---|
-| CLK to Q, Q rising (ps) | 128 | 201 |
+| CLK to Q, Q rising (ps) | 138 | 218 |
 | CLK to Q, Q falling (ps) | 148 | 236 |
-| setup, D rising (ps) | 53.1 | 81.2 |
-| setup, D falling (ps) | 148 | 238 |
-| hold, D rising (ps) | 44.1 | 75.0 |
-| hold, D falling (ps) | 35.9 | 60.5 |
-| minimum pulse width, CLK high (ps) | 124 | 184 |
-| minimum pulse width, CLK low (ps) | 167 | 265 |
+| setup, D rising (ps) | 56.6 | 84.8 |
+| setup, D falling (ps) | 132 | 211 |
+| hold, D rising (ps) | 41.8 | 70.7 |
+| hold, D falling (ps) | 46.9 | 77.3 |
+| minimum pulse width, CLK high (ps) | 118 | 175 |
+| minimum pulse width, CLK low (ps) | 153 | 242 |
 | largest CLK transition (ps) | 5000 | 5000 |
-| energy of a rising CLK edge, Q unchanged (fJ) | 1.95 | 1.47 |
-| energy of a falling CLK edge, Q unchanged (fJ) | 7.03 | 5.38 |
-| leakage, mean of the states (pW) | 112237 | 1009 |
+| energy of a rising CLK edge, Q unchanged (fJ) | 1.03 | 0.788 |
+| energy of a falling CLK edge, Q unchanged (fJ) | 7.68 | 6.01 |
+| leakage, mean of the states (pW) | 112236 | 1009 |
 | leakage, greatest state (pW) | 413420 (`CLK&!D&!Q`) | 1180 (`CLK&D&!Q`) |
 
 CLK to Q is given at a CLK slew of 30.0 ps and a load of 3.00 fF (point (1,1) of the Liberty tables), the clock energy at the same slew. Setup, hold and pulse width were found with a slew of 30.0 ps on D and CLK, each as the least value at which Q takes its new value with a clock-to-Q delay within 10% of the relaxed one and stays within 10% of its rail to the end of the phase. Leakage is the DC operating point with the inputs held, where the dynamic nodes settle as if the clock had stopped, so it does not depend on the stored value. Made by `make views` at tt and ss.
@@ -89,8 +89,8 @@ The divide-by-16 ripple counter is made of four tspc_mdff, each with an inv_1 fr
 
 | figure | tt | ss |
 |---|---|---|
-| highest input frequency (GHz) | 3.60 | 2.21 |
-| energy per input cycle (fJ) | 34.8 | 29.3 |
+| highest input frequency (GHz) | 3.75 | 2.30 |
+| energy per input cycle (fJ) | 36.2 | 29.4 |
 | divides by 16 at the highest frequency | yes | yes |
 | divides by 16 one search step above | no | no |
 
@@ -106,14 +106,14 @@ tspc_mdff is compared with the kit's sg13g2_dfrbp_1, a static master-slave flip-
 
 | figure | tspc_mdff at tt | sg13g2_dfrbp_1 at tt | ratio at tt | tspc_mdff at ss | sg13g2_dfrbp_1 at ss | ratio at ss |
 |---|---|---|---|---|---|---|
-| area (um2) | 19.8 | 52.6 | 0.375 | 19.8 | 52.6 | 0.375 |
-| clock energy per cycle, D held (fJ) | 4.68 | 21.9 | 0.214 | 3.87 | 17.8 | 0.218 |
-| clock energy per cycle, D held low (fJ) | 9.34 | 21.8 | 0.428 | 7.73 | 17.7 | 0.436 |
-| clock energy per cycle, D held high (fJ) | 0.00903 | 21.9 | 0.000412 | 0.0172 | 17.8 | 0.000966 |
-| clock energy per cycle, D toggling (fJ) | 17.3 | 55.9 | 0.310 | 14.2 | 45.2 | 0.313 |
-| clock pin charge times VDD per cycle (fJ) | 6.16 | 4.78 | 1.29 | 4.85 | 3.74 | 1.30 |
-| CLK to Q, Q rising (ps) | 120 | 173 | 0.698 | 189 | 269 | 0.705 |
-| CLK to Q, Q falling (ps) | 149 | 171 | 0.874 | 239 | 271 | 0.882 |
-| highest toggle frequency (GHz) | 3.36 | 2.78 | 1.21 | 2.12 | 1.69 | 1.26 |
+| area (um2) | 16.9 | 52.6 | 0.322 | 16.9 | 52.6 | 0.322 |
+| clock energy per cycle, D held (fJ) | 4.48 | 21.9 | 0.205 | 3.71 | 17.8 | 0.209 |
+| clock energy per cycle, D held low (fJ) | 8.93 | 21.8 | 0.409 | 7.39 | 17.7 | 0.417 |
+| clock energy per cycle, D held high (fJ) | 0.0207 | 21.9 | 0.000946 | 0.0347 | 17.8 | 0.00195 |
+| clock energy per cycle, D toggling (fJ) | 17.0 | 55.9 | 0.304 | 13.9 | 45.2 | 0.307 |
+| clock pin charge times VDD per cycle (fJ) | 6.59 | 4.78 | 1.38 | 5.19 | 3.74 | 1.39 |
+| CLK to Q, Q rising (ps) | 129 | 173 | 0.745 | 203 | 269 | 0.755 |
+| CLK to Q, Q falling (ps) | 150 | 171 | 0.876 | 240 | 271 | 0.884 |
+| highest toggle frequency (GHz) | 3.55 | 2.78 | 1.28 | 2.27 | 1.69 | 1.35 |
 
 The ratio is that of tspc_mdff to sg13g2_dfrbp_1. Areas are the LEF sizes. A clock energy is the charge drawn from the cell's supply over four whole clock cycles, after two that leave the state of the DC point, times VDD and divided by the four cycles. It leaves out the energy of the clock source, and with D toggling it holds the charge of the 3 fF load. The held figure is the mean of D low and D high. The clock pin row is the charge that the clock source gives while the clock is high, times VDD, with D held low, which a clock driver would draw from its own supply. CLK to Q runs from 50% of the clock to 50% of Q, for the edge that raises Q and the one after it that lowers it, with D changing at the falling clock edges. The highest toggle frequency is the highest clock frequency at which the cell with an inverter from Q to D (inv_1 for tspc_mdff and the kit's sg13g2_inv_1 for sg13g2_dfrbp_1, and no other load) divides exactly by 2, found by a log bisection of eight steps between 0.25 and 8 GHz, so the limit lies less than 1.4% above it. A frequency passes when, over 8 output periods after a settling one, Q rises through half the supply once in every output period and crosses 90% and 10% of the supply as often. Made by `make study` at tt and ss.
