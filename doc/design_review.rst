@@ -714,8 +714,9 @@ Layout faults and the comparison
        the number of placements kept.
      - high
      - The bound takes each row alone, with its remaining fingers at the
-       least pitch of that row (gate length plus Gat.b). With it the first 20
-       placements of each style are the same whether 24 or 40 are kept.
+       least pitch of that row (gate length plus Gat.b). With it the 24 best
+       placements of each style of tspc_mdff at drive 2 are the same whether
+       24 or 40 are kept.
      - place-bound-1 and 2.
 
 Review of the placer change
@@ -749,8 +750,8 @@ otherwise.
      - The 12 best placements of the old rule (``paired``) are routed after
        the 24 relaxed ones, so a cell that routed before still routes. The
        risk is real: routing all 40 kept placements of each style of
-       tspc_mdff at drive 2 (before F4 and F5) routed 0 dense, 3 relaxed and
-       6 paired ones. Since F5, tspc_mdff routes at placement 4.
+       tspc_mdff at drive 2 (after F4, before F5) routed 0 dense, 3 relaxed
+       and 6 paired ones. Since F5, tspc_mdff routes at placement 4.
      - tspc_mdff in CI. No cell in CI reaches the paired placements, so the
        fallback itself is not covered.
    * - P2
@@ -761,8 +762,9 @@ otherwise.
      - A lone finger is offered only where every partner would widen the
        junction it closes. Search of tspc_mdff at drive 2 takes 7 s dense and
        12 s relaxed in tclsh (was 0.7 and 1.0 s), at drive 4 48 s and 79 s
-       (was 6.5 s and 7.2 s). Its synthesis took 29 s on two cores, about as
-       before, because it routes at the fourth placement.
+       (was 6.5 s and 7.2 s). Its synthesis took 31 s in the CI run at
+       0a142e4, against 24 to 30 s before, because it routes at the fourth
+       placement.
      - The CI stage table below.
    * - P3
      - The stretch could favour a private net split into two contacted
@@ -839,14 +841,16 @@ CI stage times
 
 CI must end within 60 minutes on a machine with 2 cores. The plan's estimate
 for 2 cores is below. The measured column is filled from the stage table that
-.ci/run prints at the end of each run. The figures now are from the first CI
-run of the layout faults and the comparison with sg13g2_dfrbp_1 (commit
-6661dee), on a clean clone held to two cores with ``taskset -c 0,1``: tests
-130 s, synthesis 19 s, study 103 s (ripple counter and comparison), views
-56 s, block 2 s, cases 36 s, signoff 200 s (with three faults, each
-rebuilding tspc_mdff in a copy), 546 s in all. The tests include the README's
-session, which synthesises the four cells, characterises them and checks
-inv_1 on its own. Stages that do not exist yet are left empty.
+.ci/run prints at the end of each run. The figures now are from the CI run of
+the placer change F3 to F5 (commit 0a142e4), on a clean clone held to two
+cores with ``taskset -c 0,1``: tests 246 s (586 passed), synthesis 33 s,
+study 139 s (ripple counter and comparison), views 76 s, block 3 s, cases
+70 s, signoff 282 s (with three faults, each rebuilding tspc_mdff in a copy),
+849 s in all. The tests include the README's session, which synthesises the
+four cells, characterises them and checks inv_1 on its own. The tests took
+116 s longer than in the run at 6661dee (130 s), mostly from the placer's
+longer search and the new placer tests. Stages that do not exist yet are left
+empty.
 
 .. list-table::
    :header-rows: 1
@@ -859,23 +863,23 @@ inv_1 on its own. Stages that do not exist yet are left empty.
    * - Unit tests, netlists, synthesis of 12 cells, extraction
      - 4
      - 3
-     - 2.5 (4 cells)
+     - 4.7 (4 cells)
    * - Synthesis cases at drive 1 and 2, and their drawn checks
      -
      -
-     - 0.6 (6 cases)
+     - 1.2 (10 cases)
    * - Characterisation, 12 cells at 2 corners
      - 10
      - 5
-     - 0.9 (4 cells)
+     - 1.3 (4 cells)
    * - Study searches for the cells and the kit comparison
      - 20
      - 10
-     - 1.7 (ripple counter and comparison, no toggle searches)
+     - 2.3 (ripple counter and comparison, no toggle searches)
    * - OpenROAD block and its GDS
      - 3
      - 2
-     - 0.03 (div16)
+     - 0.05 (div16)
    * - Prescaler pass or fail at its two stated limits, 2 corners
      - 8
      - 4
@@ -883,11 +887,11 @@ inv_1 on its own. Stages that do not exist yet are left empty.
    * - signoff run
      - 35
      - 18
-     - 3.3 (4 cells, div16, three faults)
+     - 4.7 (4 cells, div16, three faults)
    * - Total
      - 80
      - 42
-     - 9.1
+     - 14.2
 
 Second review
 =============
