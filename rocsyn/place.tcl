@@ -90,10 +90,11 @@ proc ::rocsyn::place::private_nets {netlist fingers} {
 # Columns are built left to right. A column holds one gate net with at most one
 # PMOS and one NMOS finger on it. A partial placement is dropped when the same
 # fingers have been placed before with the same last fingers of each row at no
-# greater width and routing density, and when it cannot beat the widest of
-# the placements kept. The kept placements are ordered by width, routing
-# density, estimated wiring and name order (see cost), so the result does
-# not depend on the netlist's order.
+# greater width, stretch and routing density, and when it cannot beat the
+# widest of the placements kept. The kept placements are ordered by width,
+# stretch, routing density, estimated wiring and name order (see cost), so the
+# result does not depend on the netlist's order. The wiring is not part of the
+# test for repeated states, so the fourth key is not searched exhaustively.
 proc ::rocsyn::place::place {netlist {style dense}} {
     variable exhaustive_limit
     variable context
@@ -559,9 +560,10 @@ proc ::rocsyn::place::crossing_net {left right private} {
 }
 
 # COST
-# Width in whole sites first, then the routing density (the most nets whose
-# spans cross one vertical cut, which is what the few free tracks must carry),
-# then the summed net spans, then the name order.
+# Width in whole sites first, then the stretch of the uncontacted junctions,
+# then the routing density (the most nets whose spans cross one vertical cut,
+# which is what the few free tracks must carry), then the summed net spans,
+# then the name order.
 proc ::rocsyn::place::cost {columns} {
     variable context
     lassign [positions $columns] xs right stretch
