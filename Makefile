@@ -2,34 +2,52 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD ?= build
 ROCSYN = bin/rocsyn
-SOURCES = library.tcl $(wildcard rocsyn/*.tcl templates/*.tcl)
-PACKAGE = lappend auto_path rocsyn; package require rocsyn
+SOURCES = $(wildcard rocsyn/*.tcl templates/*.tcl)
+
+# TCL IN MAKE
+# Tcl runs through bin/rocsyn-tcl, which exits 1 on an error, because tclsh
+# reading a pipe exits 0. A $(shell) whose Tcl fails stops make.
+TCL = tclsh bin/rocsyn-tcl
+tcl_output = $(shell $(TCL) '$(1)')$(if $(filter 0,$(.SHELLSTATUS)),,$(error the Tcl of this line failed))
+
+# Every file that synth writes for CELL under FOLDER: $(call synth_files,CELL,FOLDER)
+synth_files = $(foreach cell,$(1),$(addprefix $(2)/,gds/$(cell).gds mag/$(cell).mag lef/$(cell).lef \
+    netlist/$(cell).spice netlist/$(cell).xschem.spice synth/$(cell).report synth/$(cell).rules synth/$(cell).options))
 
 # CELLS OF THE MANIFEST
-CELLS := $(shell echo 'source library.tcl; puts [lmap entry $$library {lindex $$entry 0}]' | tclsh 2>/dev/null)
+# rocsyn::manifest reads library.tcl with its checks, as CELL=SCHEMATIC a row.
+ROWS := $(call tcl_output,foreach row [rocsyn::manifest] {puts [lindex $$row 0]=[lindex $$row 1]})
+row_cell = $(firstword $(subst =, ,$(1)))
+row_schematic = $(lastword $(subst =, ,$(1)))
+CELLS := $(foreach row,$(ROWS),$(call row_cell,$(row)))
 
-# A cell last synthesised with other options than its row, for example from
-# the Magic shell with another drive, is rebuilt.
-STALE := $(shell echo '$(PACKAGE); puts [rocsyn::stale {$(BUILD)}]' | tclsh)
+# An edit of library.tcl rebuilds only the cells whose row changed, because
+# library.tcl is no prerequisite and rocsyn::stale compares each row with
+# the record of the cell's last synthesis. A synth from the Magic shell with
+# another schematic or drive makes the cell stale too.
+STALE := $(call tcl_output,puts [rocsyn::stale {$(BUILD)}])
 
 .PHONY: all cases study study-toggle views update-views block test signoff shell clean FORCE
 
 ifeq ($(strip $(CELLS)),)
 all:
-	@echo "library.tcl is missing or lists no cell" >&2; exit 1
+	@echo "library.tcl lists no cell" >&2; exit 1
 else
-all: $(CELLS:%=$(BUILD)/gds/%.gds)
+all: $(call synth_files,$(CELLS),$(BUILD))
 endif
 
 $(STALE:%=$(BUILD)/gds/%.gds): FORCE
 
 # ONE CELL
-# synth takes the schematic and drive from the cell's row of library.tcl.
-# The script is a single braced eval, because bin/rocsyn splices its argument into a list command.
-# Magic's own messages go to build/log, and the summary and any error to stderr.
+# synth takes the schematic, drive and kind from the cell's row of library.tcl.
+# Magic's own messages and the traceback of an error go to build/log, and the
+# summary and the error's message to stderr.
 # A failed synthesis leaves the files of the last good one, so make must not
-# delete them either (no .DELETE_ON_ERROR).
-$(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef $(BUILD)/netlist/%.spice: xschem/%.sch $(SOURCES)
+# delete them either (no .DELETE_ON_ERROR). Each cell's schematic is the one
+# its row names.
+$(foreach row,$(ROWS),$(eval $(call synth_files,$(call row_cell,$(row)),$(BUILD)): $(call row_schematic,$(row))))
+
+$(call synth_files,%,$(BUILD)) &: $(SOURCES)
 	@mkdir -p $(BUILD)/log
 	@$(ROCSYN) -c 'eval {set rocsyn::progress 0; \
 	    rocsyn::rules load; \
@@ -41,57 +59,81 @@ $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef $(BUILD)/netlist/%.spic
 # drive of CASE_DRIVES and judged by signoff/cases.toml.
 CASES := $(basename $(notdir $(wildcard tests/cases/synth/case_*.sch)))
 CASE_DRIVES = 1 2
+CASE_LIBRARY = tests/cases/synth/library.tcl
 
 define case_drive
-$(BUILD)/cases/x$(1)/gds/%.gds: tests/cases/synth/%.sch tests/cases/synth/library.tcl $(SOURCES)
+CASE_STALE_$(1) := $$(call tcl_output,puts [rocsyn::stale {$(BUILD)/cases/x$(1)} -library $(CASE_LIBRARY) -drive $(1)])
+$$(CASE_STALE_$(1):%=$(BUILD)/cases/x$(1)/gds/%.gds): FORCE
+
+$(call synth_files,%,$(BUILD)/cases/x$(1)) &: tests/cases/synth/%.sch $(SOURCES)
 	@mkdir -p $(BUILD)/cases/x$(1)/log
 	@$(ROCSYN) -c 'eval {set rocsyn::progress 0; \
 	    rocsyn::rules load; \
 	    rocsyn::template load dense; \
-	    puts stderr [rocsyn::synth $$* -library tests/cases/synth/library.tcl -drive $(1) -out {$(BUILD)/cases/x$(1)}]}' \
+	    puts stderr [rocsyn::synth $$* -library $(CASE_LIBRARY) -drive $(1) -out {$(BUILD)/cases/x$(1)}]}' \
 	    >$(BUILD)/cases/x$(1)/log/$$*.log
 endef
 $(foreach drive,$(CASE_DRIVES),$(eval $(call case_drive,$(drive))))
 
-cases: $(foreach drive,$(CASE_DRIVES),$(CASES:%=$(BUILD)/cases/x$(drive)/gds/%.gds)) $(BUILD)/gds/tap.gds
+cases: $(foreach drive,$(CASE_DRIVES),$(call synth_files,$(CASES),$(BUILD)/cases/x$(drive))) $(call synth_files,tap,$(BUILD))
 
 # VIEWS
 # Characterisation at every corner of the locked limits, on the netlists that
 # signoff extracts, and the library's Liberty, Verilog, LEF and datasheet under
 # build/. update-views copies them to the committed places, which the rebuilt
 # check of signoff holds equal to a fresh build.
+VIEWS = lib/rocsyn_dense_tt.lib lib/rocsyn_dense_ss.lib verilog/rocsyn_dense.v lef/rocsyn_dense.lef doc/datasheet.md
+
 views: all study
-	@echo '$(PACKAGE); puts [join [rocsyn::views -out {$(BUILD)}] "\n"]' | tclsh
+	@$(TCL) 'puts [join [rocsyn::views -out {$(BUILD)}] "\n"]'
 
 # STUDY
-# The ripple counter's bench on the cells that signoff extracts. signoff sim
-# exits 0 even when the deck prints no figure, so the table is read back and
-# must hold every figure at every corner.
+# signoff sim exits 0 even when the deck prints no figure, so each table is
+# read back and checked. A bench runs into BENCH.part and is moved into place
+# only when its check passes, so a failed run leaves no values.csv for the
+# next make or the datasheet to trust, and its files stay in BENCH.part.
+# $(call study_run,BENCH,CONFIG,CHECK), where CHECK names a variable whose
+# value, called with the table's folder, is the Tcl of the check.
+define study_run
+@rm -rf $(BUILD)/study/$(1) $(BUILD)/study/$(1).part
+signoff sim $(2) $(1) -D build=$(BUILD) --out $(BUILD)/study/$(1).part -j 2
+@$(TCL) '$(call $(3),$(BUILD)/study/$(1).part/spec)'
+@mv $(BUILD)/study/$(1).part $(BUILD)/study/$(1)
+endef
+
 study: $(BUILD)/study/ripple16/spec/values.csv $(BUILD)/study/compare/spec/values.csv
 
+# The ripple counter's table must hold every figure at every corner.
+counter_check = if {![dict size [rocsyn::datasheet::counter {$(1)/values.csv}]]} {error "no figures in $(1)/values.csv"}
+
 $(BUILD)/study/ripple16/spec/values.csv: bench/ripple16.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
-	signoff sim signoff/rocsyn.toml ripple16 -D build=$(BUILD) --out $(BUILD)/study/ripple16 -j 2
-	@echo '$(PACKAGE); if {![dict size [rocsyn::datasheet::counter {$@}]]} {error "no figures in $@"}' | tclsh
+	$(call study_run,ripple16,signoff/rocsyn.toml,counter_check)
 
 # The comparison with sg13g2_dfrbp_1, whose clock energy is cross-checked
 # against C V^2 of the clock load of both extracted cells.
+compare_check = puts [join [rocsyn::compare::cross_check {$(1)} \
+    {$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} \
+    [rocsyn::compare::lef_files {$(BUILD)/lef/tspc_mdff.lef}]] "\n"]
+
 $(BUILD)/study/compare/spec/values.csv: bench/compare.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
-	signoff sim signoff/rocsyn.toml compare -D build=$(BUILD) --out $(BUILD)/study/compare -j 2
-	@echo '$(PACKAGE); puts [join [rocsyn::compare::cross_check {$(dir $@)} \
-	    {$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} \
-	    [rocsyn::compare::lef_files {$(BUILD)/lef/tspc_mdff.lef}]] "\n"]' | tclsh
+	$(call study_run,compare,signoff/rocsyn.toml,compare_check)
 
 # The toggle searches of tspc_mdff, outside study and CI while ngspice stops
 # some of their long quiet runs (see signoff/pending).
-study-toggle: $(CELLS:%=$(BUILD)/gds/%.gds)
-	signoff sim signoff/study.toml toggle_search -D build=$(BUILD) --out $(BUILD)/study/toggle_search -j 2
+toggle_check = if {![dict size [rocsyn::datasheet::toggle {$(1)/values.csv}]]} {error "no figures in $(1)/values.csv"}
 
+study-toggle: $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(call study_run,toggle_search,signoff/study.toml,toggle_check)
+
+# Every view is checked and copied to a scratch name beside its committed
+# place before any is renamed, so a missing view leaves all of them as they were.
 update-views: views
-	mkdir -p lib verilog lef
-	cp $(BUILD)/lib/rocsyn_dense_tt.lib $(BUILD)/lib/rocsyn_dense_ss.lib lib/
-	cp $(BUILD)/verilog/rocsyn_dense.v verilog/
-	cp $(BUILD)/lef/rocsyn_dense.lef lef/
-	cp $(BUILD)/doc/datasheet.md doc/
+	@set -e; trap 'rm -f $(VIEWS:%=%.part)' EXIT; \
+	for view in $(VIEWS); do \
+	    test -s $(BUILD)/$$view || { echo "update-views: $(BUILD)/$$view is missing or empty, so no view was copied" >&2; exit 1; }; \
+	done; \
+	for view in $(VIEWS); do mkdir -p $$(dirname $$view); cp $(BUILD)/$$view $$view.part; done; \
+	for view in $(VIEWS); do mv $$view.part $$view; done
 
 # BLOCKS
 # OpenROAD places and routes the block on our rows, and KLayout streams its

@@ -1,3 +1,5 @@
+package require sha256
+
 namespace eval ::rocsyn::char {
     variable slews {10e-12 30e-12 80e-12 200e-12 500e-12}    ;# 20 to 80 %, rising
     variable loads {1e-15 3e-15 8e-15 20e-15 50e-15}         ;# F, rising
@@ -7,6 +9,7 @@ namespace eval ::rocsyn::char {
     variable step 5e-12               ;# tran print step, which is also its largest step
     variable slowest 5e-9             ;# longest clock transition tried
     variable ngspice ngspice
+    variable sources {char.tcl char_worker.tcl liberty.tcl}    ;# the characteriser and the logic evaluator it calls
 }
 
 # SESSION
@@ -735,6 +738,11 @@ proc ::rocsyn::char::corner {corner info cells folder} {
         set cell
     }]
     set vdd [dict get $info vdd]
+    foreach cell $cells {
+        if {![file readable [dict get $cell layout]]} {
+            error "[dict get $cell name]: no layout [dict get $cell layout]"
+        }
+    }
     if {[llength $simulated]} {
         set netlists {}
         foreach cell $simulated {
@@ -744,6 +752,9 @@ proc ::rocsyn::char::corner {corner info cells folder} {
             }
             lappend netlists $path
         }
+    }
+    set signatures [dict get [signatures [list [dict merge [list name $corner] $info]] $cells] $corner]
+    if {[llength $simulated]} {
         deck [file join $folder bench.sp] $corner $info $simulated $netlists
         open_session $folder
     }
@@ -764,6 +775,7 @@ proc ::rocsyn::char::corner {corner info cells folder} {
             set path [file join $folder $name.txt]
             set handle [open $path.partial w]
             puts $handle "# written by rocsyn::char at $corner ([dict get $info process], $vdd V, [dict get $info temp] C)"
+            puts $handle "# inputs [dict get $signatures $name]"
             foreach line $lines {
                 puts $handle [join [concat [lindex $line 0] [lmap value [lrange $line 1 end] {format %.6g $value}]] " "]
             }
@@ -773,6 +785,54 @@ proc ::rocsyn::char::corner {corner info cells folder} {
     } finally {
         if {[llength $simulated]} {close_session}
     }
+}
+
+# RECORD OF INPUTS
+# Each results file carries a SHA-256 of what it was made from: the cell's
+# layout, extracted netlist, ports, logic and area, the corner, the kit folder
+# and the characteriser's files. File times are not used, because a checkout
+# or a copy moves them either way, and at a resolution of one second a layout
+# drawn in the second of its results does not look newer.
+
+# Signatures as a dict of corner and cell name; a cell with a file that can't
+# be read gets none.
+proc ::rocsyn::char::signatures {corners cells} {
+    variable sources
+    set digests {}
+    set characteriser [lmap source $sources {digest [file join $::rocsyn::root rocsyn $source] digests}]
+    set kit [file normalize [file join $::env(PDK_ROOT) ihp-sg13g2]]
+    set result {}
+    foreach cell $cells {
+        set paths [list [dict get $cell layout]]
+        if {[lindex [dict get $cell logic] 0] ne "none"} {lappend paths [dict get $cell extracted]}
+        set files [lmap path $paths {digest $path digests}]
+        set complete [expr {"" ni [concat $characteriser $files]}]
+        set own [dict filter $cell key name kind logic ports directions area]
+        foreach corner $corners {
+            set settings [lmap key {name process vdd temp} {list $key [dict get $corner $key]}]
+            set signature [expr {$complete ? [sha2::sha256 -hex [list $kit $characteriser $own $files $settings]] : ""}]
+            dict set result [dict get $corner name] [dict get $cell name] $signature
+        }
+    }
+    return $result
+}
+
+# each file is read once a call
+proc ::rocsyn::char::digest {path cache} {
+    upvar 1 $cache digests
+    if {![dict exists $digests $path]} {
+        dict set digests $path [expr {[file isfile $path] && [file readable $path] ? [sha2::sha256 -hex -filename $path] : ""}]
+    }
+    return [dict get $digests $path]
+}
+
+# The signature that a results file records, or "" when it has none.
+proc ::rocsyn::char::recorded {path} {
+    if {[catch {open $path} handle]} {return ""}
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^# inputs ([0-9a-f]{64})$} $text -> signature]} {return ""}
+    return $signature
 }
 
 # The corners of the locked limits: name, process, vdd and temp of each

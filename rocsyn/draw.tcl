@@ -52,7 +52,7 @@ proc ::rocsyn::draw::cell {cell placement routing out} {
     set directions [dict get $placement directions]
     set index 1
     foreach port $ports {
-        set spot [port_spot $port $shapes $width $height]
+        if {[catch {port_spot $port $shapes $width} spot]} {error "draw $cell: $spot"}
         if {$spot eq ""} {error "draw $cell: no shape to hold port $port"}
         lassign $spot x y layer
         set_box $x $y $x $y
@@ -111,10 +111,22 @@ proc ::rocsyn::draw::cell {cell placement routing out} {
     return $gds
 }
 
-# A port label sits on its pin bar, or on the rail for supplies.
-proc ::rocsyn::draw::port_spot {port shapes width height} {
-    if {$port eq "VSS"} {return [list [expr {$width / 2}] 0 m1]}
-    if {$port eq "VDD"} {return [list [expr {$width / 2}] $height m1]}
+# A port label sits on its pin bar, and a supply on its rail: VDD on the one
+# inside the template's NWell, VSS on the other. The rail must be drawn there
+# for the same net, so that the label cannot name the other supply.
+proc ::rocsyn::draw::port_spot {port shapes width} {
+    set rails [::rocsyn::supplies::rails]
+    if {[dict exists $rails $port]} {
+        set x [expr {$width / 2}]
+        set y [dict get $rails $port]
+        foreach item $shapes {
+            lassign $item layer net x0 y0 x1 y1
+            if {$layer eq "m1" && $net eq $port && $x0 <= 0 && $x1 >= $width && $y0 < $y && $y1 > $y} {
+                return [list $x $y m1]
+            }
+        }
+        error "no Metal1 of $port runs across the cell on the rail at y = [::rocsyn::um $y] um, which the template makes $port"
+    }
     foreach item $shapes {
         if {[lindex $item 0] eq "label" && [lindex $item 1] eq $port} {
             return [list [lindex $item 2] [lindex $item 3] m1]

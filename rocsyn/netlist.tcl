@@ -276,6 +276,17 @@ proc ::rocsyn::netlist::read {file {cell ""}} {
             dict set ordered $port [dict get $directions $port]
         }
         dict set netlist directions $ordered
+
+        # an input that reaches no device would be left without a shape to hold its pin
+        set used {}
+        foreach device $devices {
+            foreach terminal {d g s} {dict set used [dict get $device $terminal] 1}
+        }
+        dict for {port direction} $ordered {
+            if {$direction eq "I" && ![dict exists $used $port]} {
+                error "$file: input port $port of $name reaches no gate, drain or source"
+            }
+        }
     }
     return $netlist
 }

@@ -104,8 +104,11 @@ proc ::rocsyn::place::place {netlist {style dense}} {
     set private [private_nets $netlist $fingers]
     set exhaustive [expr {[llength $fingers] <= $exhaustive_limit}]
     variable seen
+    variable least
     array unset seen
+    array unset least
     set context [dict create fingers $fingers private $private \
+        poly [::rocsyn::geom poly_space] pad [::rocsyn::geom gate_pad] \
         ports [dict get $netlist ports] best {} bestcost {} nodes 0 \
         exhaustive $exhaustive kept {} style $style lone [expr {$style ne "paired"}]]
 
@@ -213,7 +216,8 @@ proc ::rocsyn::place::keep {columns cost} {
 
 # What the rest of the search depends on: the fingers used, the last finger
 # of each row with its distance back from the last column and the room its
-# column's contacts take on the right, the last column's gate and whether
+# column's contacts take on the right, how far the poly of the last two gate
+# runs reaches past the last column, the last column's gate and whether
 # that column holds a pad. The pad decides the next column's least pitch,
 # and two states that differ only there must both be searched.
 proc ::rocsyn::place::state_key {state} {
@@ -228,10 +232,77 @@ proc ::rocsyn::place::state_key {state} {
         lappend key [dict get $entry index] [dict get $entry right] [expr {$x - [lindex $xs $index]}] \
             [end_extra [lindex $columns $index] right]
     }
+    lappend key {*}[reach_key $state]
     set count [llength $columns]
     set gate [dict get [lindex $columns end] gate]
     lappend key $gate [expr {$count == 1 || [dict get [lindex $columns end-1] gate] ne $gate}]
     return $key
+}
+
+# The poly reach of the last run and of the run before it, past the last
+# column. A reach is left out where it cannot hold back any later column,
+# because every later column stands at least the least pitch past the last
+# finger of a row, so that states it does not tell apart are searched once.
+proc ::rocsyn::place::reach_key {state} {
+    variable context
+    set xs [dict get $state xs]
+    set x [lindex $xs end]
+    set columns [dict get $state columns]
+    set gate [dict get [lindex $columns end] gate]
+    set poly [dict get $context poly]
+    set pad [dict get $context pad]
+
+    # fingers still to place
+    set used [dict get $state used]
+    set shortest {}
+    set longest 0
+    set open 0
+    set index 0
+    foreach finger [dict get $context fingers] {
+        if {![dict exists $used $index]} {
+            set side [dict get $finger type]
+            set length [dict get $finger l]
+            if {![dict exists $shortest $side] || $length < [dict get $shortest $side]} {
+                dict set shortest $side $length
+            }
+            set longest [expr {max($longest, $length)}]
+            if {[dict get $finger gate] eq $gate} {set open 1}
+        }
+        incr index
+    }
+
+    # least x of any later column
+    set floor ""
+    dict for {side length} $shortest {
+        set last [dict get $state last $side]
+        if {$last eq ""} {set floor -; break}
+        lassign $last entry at
+        set reach [expr {[lindex $xs $at] + [least_pitch [dict get $entry l] $length]}]
+        set floor [expr {$floor eq "" ? $reach : min($floor, $reach)}]
+    }
+
+    lassign [reaches $state] current previous
+    set result {}
+    foreach reach [list $current [expr {$open ? $previous : ""}]] \
+            half [list [expr {max($pad / 2, $longest / 2)}] [expr {$longest / 2}]] {
+        if {$reach eq "" || ($floor ni {"" -} && $reach + $poly + $half <= $floor)} {
+            lappend result -
+        } else {
+            lappend result [expr {$reach - $x}]
+        }
+    }
+    return $result
+}
+
+# Least gate pitch in one row, of any junction kind
+proc ::rocsyn::place::least_pitch {left right} {
+    variable least
+    if {![info exists least($left,$right)]} {
+        set least($left,$right) [expr {min([::rocsyn::template::gate_pitch uncontacted $left $right 0],
+            [::rocsyn::template::gate_pitch contacted $left $right],
+            [::rocsyn::template::gate_pitch break $left $right])}]
+    }
+    return $least($left,$right)
 }
 
 # All next columns: a gate net, an unused finger of each row on it (or none),
@@ -430,13 +501,15 @@ proc ::rocsyn::place::advance {state column} {
     set haspad [expr {$index == 0 || [dict get [lindex $columns end] gate] ne [dict get $column gate]}]
     set padbefore [expr {$index > 0 && ($index == 1
         || [dict get [lindex $columns end-1] gate] ne [dict get [lindex $columns end] gate])}]
-    if {$index > 0 && $haspad} {
-        if {$padbefore} {
-            set x [expr {max($x, [lindex $xs end] + $pad + $poly)}]
-        } else {
-            set before [column_length [lindex $columns end]]
-            set x [expr {max($x, [lindex $xs end] + $pad / 2 + $poly + $before - $before / 2)}]
-        }
+    # Every pad and gate line on the gate track keeps Gat.b from the poly of
+    # the gate net before its own, which reaches back past any padless columns
+    # to that net's pad. A pad clears the run that ends at the last column, and
+    # a padless column the run before its own pad.
+    lassign [reaches $state] last_run run_before
+    set length [column_length $column]
+    set neighbour [expr {$haspad ? $last_run : $run_before}]
+    if {$neighbour ne ""} {
+        set x [expr {max($x, $neighbour + $poly + [poly_half $length $haspad $pad left])}]
     }
     set pads [expr {$haspad + $padbefore}]
     set own {}
@@ -472,6 +545,12 @@ proc ::rocsyn::place::advance {state column} {
     foreach pitch $own {
         dict incr state stretch [expr {$x - [lindex $xs end] - $pitch}]
     }
+    set edge [expr {$x + [poly_half $length $haspad $pad right]}]
+    if {$haspad} {
+        dict set state reach [list $edge $last_run]
+    } else {
+        dict set state reach [list [expr {max($last_run, $edge)}] $run_before]
+    }
     dict lappend state xs $x
     dict lappend state columns $column
     foreach side {p n} {
@@ -499,7 +578,8 @@ proc ::rocsyn::place::right_edge {state} {
     set poly [::rocsyn::geom poly_space]
     set end [::rocsyn::geom diffusion_end]
     set half_break [expr {[::rocsyn::geom diffusion_break] / 2}]
-    set right [expr {[lindex $xs end] + ($pad + $poly) / 2}]
+    set right [expr {max([lindex $xs end] + ($pad + $poly) / 2,
+        [lindex [reaches $state] 0] + $poly - $poly / 2)}]
     foreach side {p n} {
         set last [dict get $state last $side]
         if {$last eq ""} continue
@@ -530,6 +610,49 @@ proc ::rocsyn::place::end_extra {column side} {
     if {$pnet ne $nnet || $pnet in {VDD VSS}} {return 0}
     set reach [expr {[::rocsyn::geom contact_gap] / 2 + [column_length $column] / 2}]
     return [expr {max(0, [::rocsyn::geom crossing_clearance] - $reach)}]
+}
+
+# Reach of a column's poly on the gate track from its centre: the gate line,
+# and the pad where the column has one.
+proc ::rocsyn::place::poly_half {length padded pad side} {
+    if {$side eq "left"} {
+        set half [expr {$length / 2}]
+        set padhalf [expr {$pad / 2}]
+    } else {
+        set half [expr {$length - $length / 2}]
+        set padhalf [expr {$pad - $pad / 2}]
+    }
+    if {$padded} {set half [expr {max($half, $padhalf)}]}
+    return $half
+}
+
+# A run is a column with a pad and the padless columns bridged to it. The
+# result is the rightmost poly edge of the last run and of the run before it,
+# "" where there is none.
+proc ::rocsyn::place::poly_reach {columns xs} {
+    set pad [::rocsyn::geom gate_pad]
+    set reaches {}
+    set reach ""
+    for {set index [expr {[llength $columns] - 1}]} {$index >= 0} {incr index -1} {
+        set column [lindex $columns $index]
+        set padded [expr {$index == 0 || [dict get [lindex $columns $index-1] gate] ne [dict get $column gate]}]
+        set edge [expr {[lindex $xs $index] + [poly_half [column_length $column] $padded $pad right]}]
+        set reach [expr {$reach eq "" ? $edge : max($reach, $edge)}]
+        if {$padded} {
+            lappend reaches $reach
+            set reach ""
+            if {[llength $reaches] == 2} break
+        }
+    }
+    lassign $reaches current previous
+    return [list $current $previous]
+}
+
+# The reaches that advance keeps, or for a state made elsewhere those of its
+# columns
+proc ::rocsyn::place::reaches {state} {
+    if {[dict exists $state reach]} {return [dict get $state reach]}
+    return [poly_reach [dict get $state columns] [dict get $state xs]]
 }
 
 proc ::rocsyn::place::column_length {column} {

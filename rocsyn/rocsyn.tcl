@@ -14,7 +14,7 @@ namespace eval ::rocsyn {
     variable checks {drc abutment lvs pex lef original logic arcs}    ;# of rocsyn::check
 }
 
-foreach part {rules template netlist place route char results liberty verilog library_lef datasheet} {
+foreach part {rules template netlist place route char results liberty verilog library_lef datasheet supplies} {
     source [file join $::rocsyn::root rocsyn $part.tcl]
 }
 unset part
@@ -111,7 +111,23 @@ proc ::rocsyn::synth_steps {cell schematic drive kind out} {
     # netlist, scaled for the drive
     set raw [file join $out netlist $cell.xschem.spice]
     netlist::xschem $schematic $raw
-    set netlist [netlist::read $raw $cell]
+
+    # xschem's netlist lives in the scratch folder, which goes with a failed
+    # run, so its faults are given by schematic and line
+    if {[catch {netlist::read $raw $cell} netlist]} {
+        set rest [string range $netlist [string length $raw] end]
+        if {![string equal -length [string length $raw] $raw $netlist]} {
+            set netlist "netlist of $schematic: $netlist"
+        } elseif {[regexp {^:(\d+): (.*)$} $rest -> line text]} {
+            set handle [open $raw]
+            set quoted [string trim [lindex [split [read $handle] \n] $line-1]]
+            close $handle
+            set netlist "line $line of the netlist of $schematic ($quoted): $text"
+        } else {
+            set netlist "netlist of $schematic[string trimleft $rest]"
+        }
+        error "rocsyn::synth $cell: $netlist"
+    }
     set devices [dict get $netlist devices]
     say $cell "netlist read from $schematic: [llength $devices] devices, [expr {[llength [dict get $netlist ports]] + [llength [inner_nets $netlist]]}] nets"
     lassign [scale_drive $netlist $drive] netlist scaled
@@ -147,7 +163,8 @@ proc ::rocsyn::synth_steps {cell schematic drive kind out} {
     if {[in_magic]} {
         say $cell "drawing in Magic"
         draw::cell $cell $placement $routing $out
-        lef::write $cell $out
+        set lef [lef::write $cell $out]
+        if {[catch {supplies::check_lef $lef $cell} message]} {error "rocsyn::synth $cell: $message"}
     }
     return $result
 }
@@ -207,16 +224,19 @@ proc ::rocsyn::inside_root {out who} {
 
 # CHECK OF ONE CELL
 # signoff judges the cell and the tap on signoff/cell.toml, which holds none
-# of the library's spec rows and writes to build/signoff/check-CELL, so the
-# library's own report is never touched. A block is not routed for one cell.
+# of the library's spec rows and writes to signoff/check-CELL under the output
+# folder, so the library's own report is never touched. A block is not routed
+# for one cell.
 
 proc ::rocsyn::check {cell args} {
     variable root
     variable build
     variable checks
-    set out [dict get [dict merge [list -out $build] [parse_options check $cell $args {-out FOLDER}]] -out]
+    variable library
+    set options [dict merge [list -out $build -library $library] [parse_options check $cell $args {-out FOLDER -library FILE}]]
+    set out [dict get $options -out]
     check_cell_name $cell check
-    if {[catch {manifest_entry $cell} entry]} {error "rocsyn::check $cell: $entry"}
+    if {[catch {manifest_entry $cell [dict get $options -library]} entry]} {error "rocsyn::check $cell: $entry"}
     set kind [lindex $entry 3]
 
     set relative [inside_root $out "rocsyn::check $cell"]
@@ -231,9 +251,10 @@ proc ::rocsyn::check {cell args} {
         }
     }
     # logic and arcs read the views, which must be those of the cell as drawn
-    views -out $out
+    views -out $out -library [dict get $options -library]
 
-    set command [list signoff run signoff/cell.toml -D cell=$cell -D build=$relative --only [join $checks ,]]
+    set command [list signoff run signoff/cell.toml -D cell=$cell -D build=$relative \
+        --out [file join $relative signoff check-$cell] --only [join $checks ,]]
     set here [pwd]
     cd $root
     try {
@@ -281,33 +302,41 @@ proc ::rocsyn::write_whole {path text} {
 }
 
 # VIEWS
-# Characterises the named cells, and every cell whose results are missing or
-# older than its layout, at every corner of the locked limits, then writes
+# Characterises every cell of the manifest whose results are missing or were
+# made from other inputs, at every corner of the locked limits, then writes
 # the Liberty, Verilog, library LEF and datasheet of the whole manifest under
 # the output folder (lib/, verilog/, lef/rocsyn_dense.lef, doc/datasheet.md).
+# With -force the named cells, or every cell when none is named, are
+# characterised anyway.
 proc ::rocsyn::views {args} {
     variable root
     variable build
+    variable library
     set out $build
+    set manifest $library
+    set force 0
     set names {}
     while {[llength $args]} {
         set args [lassign $args word]
-        if {$word eq "-out"} {
-            if {![llength $args]} {error "rocsyn::views: option -out has no value"}
-            set args [lassign $args out]
+        if {$word in {-out -library}} {
+            if {![llength $args]} {error "rocsyn::views: option $word has no value"}
+            set args [lassign $args value]
+            if {$word eq "-out"} {set out $value} else {set manifest $value}
+        } elseif {$word eq "-force"} {
+            set force 1
         } elseif {[string match -* $word]} {
-            error "rocsyn::views: unknown option '$word' (use -out FOLDER)"
+            error "rocsyn::views: unknown option '$word' (use -out FOLDER, -library FILE or -force)"
         } else {
             check_cell_name $word views
             lappend names $word
         }
     }
     set relative [inside_root $out rocsyn::views]
-    set rows [manifest]
-    set logic [manifest_logic]
+    set rows [manifest $manifest]
+    set logic [manifest_logic $manifest]
     foreach name $names {
         if {[lsearch -index 0 -exact $rows $name] < 0} {
-            error "rocsyn::views $name: $name is not in the manifest $::rocsyn::library"
+            error "rocsyn::views $name: $name is not in the manifest $manifest"
         }
     }
     set corners [char::corners [file join $root signoff rocsyn.limits.toml]]
@@ -331,37 +360,43 @@ proc ::rocsyn::views {args} {
         }
         set reference [file join $out netlist $name.spice]
         set abstract [file join $out lef $name.lef]
-        foreach path [list $reference $abstract] {
+        set layout [file join $out gds $name.gds]
+        foreach path [list $reference $abstract $layout] {
             if {![file readable $path]} {error "rocsyn::views $name: $path is missing (run rocsyn::synth $name first)"}
         }
         set netlist [netlist::read $reference $name]
         lappend cells [dict create name $name kind $kind logic [dict get $logic $name] \
             ports [dict get $netlist ports] directions [dict get $netlist directions] \
-            area [lef_area $abstract] extracted [file join $out extracted $name.spice] \
-            layout [file join $out gds $name.gds]]
+            area [lef_area $abstract] extracted [file join $out extracted $name.spice] layout $layout]
     }
 
-    # which cells to characterise: those named, and those whose results are
-    # missing or older than their layout or the characteriser
-    set method [file mtime [file join $root rocsyn char.tcl]]
+    # which cells to characterise: results missing, unreadable or recording
+    # other inputs, and with -force the cells asked for
+    set signatures [char::signatures $corners $cells]
     set wanted {}
+    set kept {}
     foreach cell $cells {
         set name [dict get $cell name]
-        set fresh 1
+        set fresh [expr {!$force || ([llength $names] && $name ni $names)}]
         foreach corner $corners {
             set path [file join $out char [dict get $corner name] $name.txt]
-            if {![file exists $path] || [file mtime $path] < max([file mtime [dict get $cell layout]], $method)} {
+            set signature [dict get $signatures [dict get $corner name] $name]
+            if {$signature eq "" || [char::recorded $path] ne $signature || [catch {results::read $path}]} {
                 set fresh 0
             }
         }
-        if {$name in $names || !$fresh} {lappend wanted $cell}
+        if {$fresh} {lappend kept $name} else {lappend wanted $cell}
     }
     set simulated [lmap cell $wanted {
         if {[lindex [dict get $cell logic] 0] eq "none"} continue
         dict get $cell name
     }]
+    set listed [join [lmap corner $corners {dict get $corner name}] { and }]
+    if {[llength $kept]} {
+        say "" "kept the results of [join $kept {, }] at $listed, made from the same inputs" views
+    }
     if {[llength $wanted]} {
-        say "" "characterising [join [lmap cell $wanted {dict get $cell name}] {, }] at [join [lmap corner $corners {dict get $corner name}] { and }]" views
+        say "" "characterising [join [lmap cell $wanted {dict get $cell name}] {, }] at $listed" views
     }
     if {[llength $simulated]} {extract $simulated $relative}
     if {[llength $wanted]} {characterise $wanted $corners $out}
@@ -376,39 +411,61 @@ proc ::rocsyn::views {args} {
         }
     }
 
-    set written {}
-    foreach corner $corners {
-        set corner_name [dict get $corner name]
-        set path [file join $out lib rocsyn_dense_$corner_name.lib]
-        file mkdir [file dirname $path]
-        liberty::write $path $corner_name [dict remove $corner name] $cells [dict get $results $corner_name]
-        lappend written $path
-    }
-    set typical [file join $out lib rocsyn_dense_tt.lib]
-    set path [file join $out verilog rocsyn_dense.v]
-    file mkdir [file dirname $path]
-    verilog::write $path $typical $cells
-    lappend written $path
-    set path [file join $out lef rocsyn_dense.lef]
-    library_lef::write $path [lmap cell $cells {file join $out lef [dict get $cell name].lef}]
-    lappend written $path
-    # the counter's table is named from the root, as the datasheet prints it
-    set path [file normalize [file join $out doc datasheet.md]]
-    # The comparison takes tspc_mdff's area from the library LEF just
-    # written, not from the committed one, which may be a build behind.
-    set here [pwd]
-    cd $root
-    set saved $compare::lefs
+    # LIBRARY VIEWS
+    # Every view is written into a scratch folder, and the set is moved into
+    # place only when all of them are written, so a failure leaves the last
+    # good set and never a mix of two runs.
+    set scratch [file join $out .views-[pid]]
+    file delete -force $scratch
+    set views {}
     try {
-        set compare::lefs [compare::lef_files [file join $relative lef rocsyn_dense.lef]]
-        datasheet::write $path $cells $results -counter [file join $relative study ripple16 spec values.csv] \
-            -toggle [file join $relative study toggle_search spec values.csv] \
-            -compare [file join $relative study compare spec values.csv]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            set view [file join lib rocsyn_dense_$corner_name.lib]
+            liberty::write [file join $scratch $view] $corner_name [dict remove $corner name] $cells \
+                [dict get $results $corner_name]
+            lappend views $view
+        }
+        set view [file join verilog rocsyn_dense.v]
+        verilog::write [file join $scratch $view] [file join $scratch lib rocsyn_dense_tt.lib] $cells
+        lappend views $view
+        set view [file join lef rocsyn_dense.lef]
+        library_lef::write [file join $scratch $view] [lmap cell $cells {file join $out lef [dict get $cell name].lef}]
+        lappend views $view
+
+        # The study tables are named from the root, as the datasheet prints
+        # them. The comparison takes tspc_mdff's area from the library LEF
+        # just written, not from the committed one, which may be a build behind.
+        set view [file join doc datasheet.md]
+        set path [file normalize [file join $scratch $view]]
+        set library_lef [file normalize [file join $scratch lef rocsyn_dense.lef]]
+        set here [pwd]
+        cd $root
+        set saved $compare::lefs
+        try {
+            set compare::lefs [compare::lef_files $library_lef]
+            datasheet::write $path $cells $results -counter [file join $relative study ripple16 spec values.csv] \
+                -toggle [file join $relative study toggle_search spec values.csv] \
+                -compare [file join $relative study compare spec values.csv]
+        } finally {
+            set compare::lefs $saved
+            cd $here
+        }
+        lappend views $view
+
+        foreach view $views {file mkdir [file dirname [file join $out $view]]}
+        set written {}
+        foreach view $views {
+            file rename -force [file join $scratch $view] [file join $out $view]
+            lappend written [file join $out $view]
+        }
+    } on error {message options} {
+        # messages name the files where they would have been written
+        set message [string map [list [file normalize $scratch] [file normalize $out] $scratch $out] $message]
+        return -code error -errorcode [dict get $options -errorcode] $message
     } finally {
-        set compare::lefs $saved
-        cd $here
+        file delete -force $scratch
     }
-    lappend written $path
     say "" "wrote [join [lmap path $written {file tail $path}] {, }] under [file normalize $out]" views
     return $written
 }
@@ -417,11 +474,22 @@ proc ::rocsyn::manifest_logic {{path ""}} {
     variable library
     if {$path eq ""} {set path $library}
     if {![file readable $path]} {error "manifest $path not found"}
-    return [apply {{path} {
+    if {[catch {apply {{path} {
         set logic {}
         source $path
         return $logic
-    }} $path]
+    }} $path} logic]} {
+        error "manifest $path could not be read: $logic"
+    }
+    if {[catch {llength $logic} count] || $count % 2} {
+        error "manifest $path: its logic is not a list of cells each with its logic"
+    }
+    set result {}
+    foreach {cell entry} $logic {
+        if {[dict exists $result $cell]} {error "manifest $path: the logic of $cell is given twice"}
+        dict set result $cell $entry
+    }
+    return $result
 }
 
 proc ::rocsyn::lef_area {path} {
@@ -458,17 +526,24 @@ proc ::rocsyn::extract {names relative} {
     }
 }
 
-# One worker process a corner, as many at a time as there are cores.
+# One worker process a corner, as many at a time as there are cores. A
+# cell's results file appears whole, once all of its figures are in, and is
+# reported as it appears.
 proc ::rocsyn::characterise {cells corners out} {
     variable root
     set limit [expr {max(1, [exec nproc])}]
     set pending $corners
     set running {}
     set failures {}
+    set started {}
+    set reported {}
+    set done 0
+    set total [expr {[llength $cells] * [llength $corners]}]
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < $limit} {
             set pending [lassign $pending corner]
             set name [dict get $corner name]
+            lappend started $name
             set folder [file normalize [file join $out char $name]]
             file mkdir $folder
             # a worker that dies before it starts must not leave old results standing
@@ -494,6 +569,17 @@ proc ::rocsyn::characterise {cells corners out} {
                     lappend failures "$name: [expr {$text eq "" ? "no results for [dict get $cell name]" : $text}]"
                     break
                 }
+            }
+        }
+
+        # progress
+        foreach name $started {
+            foreach cell $cells {
+                set cell_name [dict get $cell name]
+                if {[dict exists $reported $name $cell_name]} continue
+                if {![file exists [file join $out char $name $cell_name.txt]]} continue
+                dict set reported $name $cell_name 1
+                say "" "$name $cell_name done, [incr done] of $total" views
             }
         }
     }
@@ -704,17 +790,33 @@ proc ::rocsyn::manifest {{path ""}} {
     variable library
     if {$path eq ""} {set path $library}
     if {![file readable $path]} {error "manifest $path not found"}
-    set rows [apply {{path} {
-        set library {}
+    if {[catch {apply {{path} {
         source $path
+        if {![info exists library]} {error "it sets no library"}
         return $library
-    }} $path]
+    }} $path} rows]} {
+        error "manifest $path could not be read: $rows"
+    }
+    if {[catch {llength $rows}]} {error "manifest $path: its library is not a list of rows"}
     set folder [file dirname [file normalize $path]]
     set result {}
+    set cells {}
     foreach row $rows {
-        if {[llength $row] != 4} {error "manifest $path: row '$row' is not cell, schematic, drive and kind"}
+        if {[catch {llength $row} count] || $count != 4} {
+            error "manifest $path: row '$row' is not cell, schematic, drive and kind"
+        }
         lassign $row cell schematic drive kind
-        if {$kind ni {row tap fill}} {error "manifest $path: $cell has kind '$kind' (row, tap or fill)"}
+        set where "manifest $path: row '$row'"
+        if {[catch {check_cell_name $cell manifest}]} {
+            error "$where: the cell name '$cell' is not a plain identifier (letters, digits and underscores, starting with a letter)"
+        }
+        if {$cell in $cells} {error "$where: $cell has a row already"}
+        if {[string trim $schematic] eq ""} {error "$where: $cell has no schematic"}
+        if {![string is integer -strict $drive] || $drive < 1} {
+            error "$where: $cell has drive '$drive' (a whole number of at least 1)"
+        }
+        if {$kind ni {row tap fill}} {error "$where: $cell has kind '$kind' (row, tap or fill)"}
+        lappend cells $cell
         lappend result [list $cell [file join $folder $schematic] $drive $kind]
     }
     return $result
@@ -730,14 +832,126 @@ proc ::rocsyn::manifest_entry {cell {path ""}} {
     return $entry
 }
 
+# CELLS OF THE MANIFEST AND OF SIGN-OFF
+# The cells = [...] of the [library] table of a signoff configuration. Only
+# that key is read, as an array of plain strings over one or more lines.
+proc ::rocsyn::signoff_cells {path} {
+    if {![file readable $path]} {error "signoff configuration $path not found"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set table ""
+    set tables 0
+    set value ""
+    set open 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [lindex [toml_scan $line] 0]]
+        if {$open} {
+            append value " " $line
+        } elseif {[regexp {^(\[+)([^\[\]]*)\]+$} $line -> brackets table]} {
+            set table [string trim $table]
+            if {$brackets ne "\["} {set table "\[$table\]"}
+            if {$table eq "library" && [incr tables] > 1} {error "$path:$number: a second \[library\] table"}
+            continue
+        } elseif {$table eq "library" && [regexp {^cells\s*=\s*(.*)$} $line -> value]} {
+            if {[info exists found]} {error "$path:$number: \[library\] gives cells twice"}
+            set found $number
+            set open 1
+        } else {
+            continue
+        }
+        # the array may run over several lines, up to a ] outside a string
+        if {[string index $value 0] ne "\[" || [lindex [toml_scan $value] 1]} {set open 0}
+    }
+    if {!$tables} {error "signoff configuration $path has no \[library\] table"}
+    if {![info exists found]} {error "$path: \[library\] has no cells"}
+    if {$open} {error "$path:$found: the cells of \[library\] have no closing \]"}
+
+    set value [string trim $value]
+    if {![regexp {^\[(.*)\]$} $value -> items]} {
+        error "$path:$found: garbled cells of \[library\]: $value"
+    }
+    set cells {}
+    set items [string trim $items]
+    while {$items ne ""} {
+        if {![regexp {^"([^"\\]*)"\s*(,?)\s*(.*)$} $items -> cell comma rest] || ($comma eq "" && $rest ne "")} {
+            error "$path:$found: garbled cells of \[library\] at '$items'"
+        }
+        if {[catch {check_cell_name $cell}]} {
+            error "$path:$found: '$cell' in the cells of \[library\] is not a plain identifier"
+        }
+        if {$cell in $cells} {error "$path:$found: the cells of \[library\] list $cell twice"}
+        lappend cells $cell
+        set items $rest
+    }
+    if {![llength $cells]} {error "$path:$found: the cells of \[library\] list no cell"}
+    return $cells
+}
+
+# A line of TOML without its comment, and whether it holds a ] outside a
+# string. Basic strings only, which is all that a cell list holds.
+proc ::rocsyn::toml_scan {line} {
+    set quoted 0
+    set closed 0
+    set index 0
+    foreach char [split $line ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char eq "#"} {
+            return [list [string range $line 0 $index-1] $closed]
+        } elseif {!$quoted && $char eq "\]"} {
+            set closed 1
+        }
+        incr index
+    }
+    return [list $line $closed]
+}
+
+# The manifest and signoff's configuration must list the same cells, and the
+# manifest's logic must cover exactly its rows. Returns the cells, or fails
+# naming every cell that is missing somewhere.
+proc ::rocsyn::check_agreement {{manifest ""} {configuration ""}} {
+    variable library
+    variable root
+    if {$manifest eq ""} {set manifest $library}
+    if {$configuration eq ""} {set configuration [file join $root signoff rocsyn.toml]}
+    set cells [lmap row [manifest $manifest] {lindex $row 0}]
+    set listed [signoff_cells $configuration]
+    set logic [manifest_logic $manifest]
+
+    set problems {}
+    foreach cell $cells {
+        if {$cell ni $listed} {lappend problems "$cell has a row in $manifest but is not in the cells of \[library\] in $configuration"}
+    }
+    foreach cell $listed {
+        if {$cell ni $cells} {lappend problems "$cell is in the cells of \[library\] in $configuration but has no row in $manifest"}
+    }
+    foreach cell $cells {
+        if {![dict exists $logic $cell]} {lappend problems "$cell has no logic in $manifest"}
+    }
+    foreach cell [dict keys $logic] {
+        if {$cell ni $cells} {lappend problems "$cell has logic but no row in $manifest"}
+    }
+    if {[llength $problems]} {error [join $problems "; "]}
+    return $cells
+}
+
 # Cells of the manifest with a layout under OUT whose last synthesis used
-# another schematic or drive than their row, or left no record of it.
-proc ::rocsyn::stale {out} {
+# another schematic, drive or kind than their row, or left no record of it.
+# -drive stands for the drive of every row, as the synthesis cases are built
+# at several drives from one manifest.
+proc ::rocsyn::stale {out args} {
+    variable library
+    set options [dict merge [list -library $library] [parse_options stale $out $args {-library FILE -drive N}]]
     set result {}
-    foreach entry [manifest] {
-        lassign $entry cell schematic drive
+    foreach entry [manifest [dict get $options -library]] {
+        lassign $entry cell schematic drive kind
+        if {[dict exists $options -drive]} {set drive [dict get $options -drive]}
         if {![file exists [file join $out gds $cell.gds]]} continue
-        set wanted [list schematic [file normalize $schematic] drive $drive]
+        set wanted [options_record $schematic $drive $kind]
         set path [file join $out synth $cell.options]
         set used ""
         if {[file readable $path]} {
@@ -748,6 +962,19 @@ proc ::rocsyn::stale {out} {
         if {$used ne $wanted} {lappend result $cell}
     }
     return $result
+}
+
+# Every field of a manifest row that changes what synth writes. A schematic
+# inside the repository is named from its root, so that a copy of the
+# repository with its build folder is not out of date.
+proc ::rocsyn::options_record {schematic drive kind} {
+    variable root
+    set path [file split [file normalize $schematic]]
+    set inside [file split $root]
+    if {[lrange $path 0 [llength $inside]-1] eq $inside} {
+        set path [lrange $path [llength $inside] end]
+    }
+    return [list schematic [file join {*}$path] drive $drive kind $kind]
 }
 
 # Devices whose drain or source is an output port are widened by the drive.
@@ -783,7 +1010,7 @@ proc ::rocsyn::write_report {cell result out} {
 
     # the options of this run, which make compares with the manifest
     set handle [open [file join $out synth $cell.options] w]
-    puts $handle [list schematic [file normalize [dict get $result schematic]] drive [dict get $result drive]]
+    puts $handle [options_record [dict get $result schematic] [dict get $result drive] [dict get $result kind]]
     close $handle
 
     set handle [open [file join $out synth $cell.rules] w]

@@ -4,16 +4,18 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root rocsyn]
 package require rocsyn
+source [file join $root tests helpers.tcl]
 
 set work [file join $root build tests char]
 file delete -force $work
 file mkdir $work
 set cases [file join $root tests cases char]
 
-# inv_1 drawn by the synthesiser and extracted by signoff, as the views use it
+# inv_1 and the tap drawn by the synthesiser, and inv_1 extracted by signoff,
+# as the views use them
 set cells [file join $work cells]
 exec [file join $root bin rocsyn] -c "rocsyn::rules load; rocsyn::template load dense; \
-    set rocsyn::progress 0; rocsyn::synth inv_1 -out [list $cells]" >/dev/null 2>@1
+    set rocsyn::progress 0; rocsyn::synth inv_1 -out [list $cells]; rocsyn::synth tap -out [list $cells]" >/dev/null 2>@1
 exec sh -c "cd [list $root] && signoff extract signoff/cell.toml -D cell=inv_1 \
     -D build=build/tests/char/cells --to build/tests/char/cells/extracted \
     --out build/tests/char/cells/signoff inv_1" >/dev/null 2>@1
@@ -205,7 +207,7 @@ test char-corners-1.8 {a file without corners} -body {
 # SESSION AGAINST A STAND-IN
 # The stand-in echoes the markers and prints only the values it is given.
 set inverter [dict create name inv_1 kind row logic {comb {Y {!A}}} ports {A Y VDD VSS} \
-    directions {A I Y O VDD B VSS B} area 4.2336 extracted $extracted]
+    directions {A I Y O VDD B VSS B} area 4.2336 extracted $extracted layout [file join $cells gds inv_1.gds]]
 
 proc with_fake {values script} {
     set saved $rocsyn::char::ngspice
@@ -254,7 +256,8 @@ test char-session-1.4 {ngspice missing from PATH} -body {
 
 test char-session-1.5 {a cell without logic gets its area only} -body {
     set folder [file join $work tap]
-    set tap [dict create name tap kind tap logic none ports {VDD VSS} directions {VDD B VSS B} area 2.8224]
+    set tap [dict create name tap kind tap logic none ports {VDD VSS} directions {VDD B VSS B} area 2.8224 \
+        layout [file join $cells gds tap.gds]]
     rocsyn::char::corner tt {process tt vdd 1.2 temp 25} [list $tap] $folder
     set handle [open [file join $folder tap.txt]]
     set lines [lrange [split [string trim [read $handle]] \n] 1 end]
@@ -293,6 +296,272 @@ test char-workers-1.1 {a corner whose worker fails names the corner and its mess
     list $message [glob -nocomplain [file join $out char tt *.txt]]
 } -match glob -result {{rocsyn::views: characterisation failed
   tt: characterisation at tt: inv_1: no extracted netlist */none.spice (signoff extract writes it)} {}}
+
+# RECORD OF INPUTS
+set tap [dict create name tap kind tap logic none ports {VDD VSS} directions {VDD B VSS B} area 2.8224 \
+    layout [file join $cells gds tap.gds]]
+set typical {name tt process tt vdd 1.2 temp 25}
+
+# Changes a file for a test, or adds to its end when FROM is empty, and
+# gives it back its time; restore puts back every file changed.
+proc edit {path from to} {
+    set time [file mtime $path]
+    set handle [open $path rb]
+    set text [read $handle]
+    close $handle
+    set changed [expr {$from eq "" ? "$text$to" : [string map [list $from $to] $text]}]
+    if {$changed eq $text} {error "edit: '$from' is not in $path"}
+    lappend ::edited [list $path $text $time]
+    set handle [open $path wb]
+    puts -nonewline $handle $changed
+    close $handle
+    file mtime $path $time
+}
+
+proc restore {} {
+    foreach item [lreverse $::edited] {
+        lassign $item path text time
+        set handle [open $path wb]
+        puts -nonewline $handle $text
+        close $handle
+        file mtime $path $time
+    }
+    set ::edited {}
+}
+set edited {}
+
+# tcllib's SHA-256 takes a fifth of a second for char.tcl, so the signature's
+# own tests use a characteriser of three one-line files
+set small [file join $work small]
+foreach source $rocsyn::char::sources {
+    write_file [file join $small rocsyn $source] "# $source\n"
+}
+
+proc small_signature {corner cell} {
+    set saved $::rocsyn::root
+    set ::rocsyn::root $::small
+    try {
+        set signatures [rocsyn::char::signatures [list $corner] [list $cell]]
+    } finally {
+        set ::rocsyn::root $saved
+    }
+    return [dict get $signatures [dict get $corner name] [dict get $cell name]]
+}
+
+test char-record-1.1 {a results file records the signature of its inputs} -body {
+    set folder [file join $work record]
+    rocsyn::char::corner tt [dict remove $typical name] [list $tap] $folder
+    set recorded [rocsyn::char::recorded [file join $folder tap.txt]]
+    list [regexp {^[0-9a-f]{64}$} $recorded] \
+        [expr {$recorded eq [dict get [rocsyn::char::signatures [list $typical] [list $tap]] tt tap]}]
+} -result {1 1}
+
+test char-record-1.2 {a missing file and garbled records give no signature} -body {
+    set path [file join $work garbled_record tap.txt]
+    set good [string repeat 0123456789abcdef 4]
+    set result [list [rocsyn::char::recorded [file join $work garbled_record none.txt]]]
+    foreach line [list "# inputs [string range $good 1 end]" "# inputs ${good}0" "# inputs [string toupper $good]" \
+            "# inputs  $good" "#inputs $good" "vdd 1.2"] {
+        lappend result [rocsyn::char::recorded [write_file $path "$line\nvdd 1.2\n"]]
+    }
+    lappend result [expr {[rocsyn::char::recorded [write_file $path "# inputs $good\nvdd 1.2\n"]] eq $good}]
+} -result {{} {} {} {} {} {} {} 1}
+
+test char-record-1.3 {a cell whose layout or extracted netlist can't be read has no signature} -body {
+    list [small_signature $typical [dict replace $inverter extracted [file join $work none.spice]]] \
+        [small_signature $typical [dict replace $tap layout [file join $work none.gds]]] \
+        [regexp {^[0-9a-f]{64}$} [small_signature $typical $tap]]
+} -result {{} {} 1}
+
+test char-record-1.4 {the signature follows every input and no file time} -setup {
+    set copy [file join $work signed]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [dict get $inverter layout] $extracted $copy
+    set cell [dict replace $inverter layout [file join $copy inv_1.gds] extracted [file join $copy inv_1.spice]]
+    set base [small_signature $typical $cell]
+} -body {
+    set result {}
+    foreach {key value} {vdd 1.21 temp 26 process ss} {
+        lappend result [expr {[small_signature [dict replace $typical $key $value] $cell] ne $base}]
+    }
+    foreach {key value} {area 4.2337 ports {A Y VSS VDD} directions {A I Y O VDD B VSS I} logic {comb {Y {A}}}} {
+        lappend result [expr {[small_signature $typical [dict replace $cell $key $value]] ne $base}]
+    }
+    set paths [lmap source $rocsyn::char::sources {file join $small rocsyn $source}]
+    foreach path [concat $paths [dict get $cell layout] [dict get $cell extracted]] {
+        file mtime $path [expr {[file mtime $path] + 100}]
+        lappend result [expr {[small_signature $typical $cell] eq $base}]
+        edit $path "" "\n"
+        lappend result [expr {[small_signature $typical $cell] ne $base}]
+        restore
+    }
+    set result
+} -cleanup {
+    restore
+} -result [lrepeat 17 1]
+
+test char-record-1.5 {a cell without its layout is named and nothing is written} -body {
+    set folder [file join $work no_layout]
+    catch {rocsyn::char::corner tt [dict remove $typical name] [list [dict replace $tap layout [file join $work none.gds]]] $folder} message
+    list $message [file exists [file join $folder tap.txt]]
+} -match glob -result {{tap: no layout */none.gds} 0}
+
+# VIEWS AGAINST STAND-INS
+# A copy of the package and the locked corners is a tree of its own, so a
+# test can change the characteriser or a corner without touching the
+# repository. ngspice and signoff are stand-ins on PATH, and inv_1's extracted
+# netlist is already in place. The tests run in order, each on the results
+# and the changed files that the one before left.
+rocsyn::rules load
+rocsyn::template load dense
+set tree [file join $work tree]
+file mkdir [file join $tree signoff]
+file copy [file join $root rocsyn] [file join $tree rocsyn]
+file copy [file join $root signoff rocsyn.limits.toml] [file join $tree signoff]
+set out [file join $tree cells]
+foreach folder {gds lef netlist extracted} {
+    file mkdir [file join $out $folder]
+    foreach path [glob [file join $cells $folder inv_1.*] [file join $cells $folder tap.*]] {
+        file copy $path [file join $out $folder]
+    }
+}
+set tools [file join $work tools]
+file mkdir $tools
+file copy [file join $cases fake_ngspice] [file join $tools ngspice]
+write_file [file join $tools signoff] "#!/bin/sh\nexit 0\n"
+file attributes [file join $tools signoff] -permissions 0755
+set manifest [file join $cases library.tcl]
+set figures {d1 2e-11 s1 3e-11 d2 2e-11 s2 3e-11 e1 -3e-15 e2 -3e-15 q1 -1e-15 q2 1e-15 leak -1e-12
+    v1 0 v2 1.14 leakage 1e-12}
+
+# stdout into ::printed
+proc collect {command channel args} {
+    switch -- $command {
+        initialize {return {initialize finalize write}}
+        write {
+            append ::printed [lindex $args 0]
+            return ""
+        }
+    }
+}
+
+# views in the tree; returns the lines it printed
+proc tree_views {args} {
+    set saved [list $::rocsyn::root $::env(PATH)]
+    set ::rocsyn::root $::tree
+    set ::env(PATH) $::tools:$::env(PATH)
+    set ::env(FAKE_VALUES) $::figures
+    set ::printed ""
+    chan push stdout collect
+    try {
+        rocsyn::views -out $::out -library $::manifest {*}$args
+    } finally {
+        chan pop stdout
+        lassign $saved ::rocsyn::root ::env(PATH)
+        unset ::env(FAKE_VALUES)
+    }
+    return [split [string trimright $::printed \n] \n]
+}
+
+# what a run characterised and kept
+proc selection {lines} {
+    return [lsearch -all -inline -regexp $lines {^views: (characterising|kept) }]
+}
+
+proc record_line {path} {
+    set handle [open $path]
+    regexp -line {^# inputs .*\n} [read $handle] line
+    close $handle
+    return $line
+}
+
+set kept_both {views: kept the results of inv_1, tap at tt and ss, made from the same inputs}
+set kept_inv_1 {views: kept the results of inv_1 at tt and ss, made from the same inputs}
+set kept_tap {views: kept the results of tap at tt and ss, made from the same inputs}
+set both {views: characterising inv_1, tap at tt and ss}
+
+test char-views-1.1 {the first run characterises both cells and prints a line a cell and corner as its results appear} -body {
+    set lines [tree_views]
+    set progress [lsearch -all -inline -regexp $lines {^views: (tt|ss) \S+ done, \d+ of \d+$}]
+    list [selection $lines] [lsort [lmap line $progress {lrange $line 1 2}]] \
+        [lmap line $progress {lrange $line end-2 end}]
+} -result [list [list $both] {{ss inv_1} {ss tap} {tt inv_1} {tt tap}} {{1 of 4} {2 of 4} {3 of 4} {4 of 4}}]
+
+test char-views-1.2 {a named cell whose inputs are unchanged is not characterised again} -setup {
+    set before [snapshot [file join $out char]]
+} -body {
+    set lines [tree_views inv_1]
+    list [selection $lines] [changes $before [snapshot [file join $out char]]]
+} -result [list [list $kept_both] {}]
+
+test char-views-1.3 {a layout written again with the same contents keeps its results} -setup {
+    file mtime [file join $out gds tap.gds] [expr {[clock seconds] + 10}]
+} -body {
+    selection [tree_views]
+} -result [list $kept_both]
+
+test char-views-1.4 {results without a record, or with a garbled or another one, are characterised again} -body {
+    set path [file join $out char tt tap.txt]
+    edit $path [record_line $path] ""
+    set path [file join $out char tt inv_1.txt]
+    edit $path [record_line $path] "# inputs [string repeat 0 64]\n"
+    set first [selection [tree_views]]
+    set path [file join $out char ss tap.txt]
+    edit $path [record_line $path] "# inputs 0123\n"
+    list $first [selection [tree_views]]
+} -result [list [list $both] [list $kept_inv_1 {views: characterising tap at tt and ss}]]
+
+test char-views-1.5 {results with a garbled figure, or missing at one corner, are characterised again} -body {
+    edit [file join $out char tt inv_1.txt] "inv_1/area 4" "inv_1/area x4"
+    file delete [file join $out char ss tap.txt]
+    selection [tree_views]
+} -result [list $both]
+
+test char-views-1.6 {-force characterises the named cells again, and every cell when none is named} -body {
+    list [selection [tree_views -force inv_1]] [selection [tree_views -force]]
+} -result [list [list $kept_tap {views: characterising inv_1 at tt and ss}] [list $both]]
+
+test char-views-1.7 {with progress off, views prints nothing} -setup {
+    set rocsyn::progress 0
+} -body {
+    tree_views -force tap
+} -cleanup {
+    set rocsyn::progress 1
+} -result {}
+
+test char-views-1.8 {a layout changed without a change of file time characterises that cell again} -setup {
+    edit [file join $out gds tap.gds] tap TAP
+} -body {
+    selection [tree_views]
+} -result [list $kept_inv_1 {views: characterising tap at tt and ss}]
+
+test char-views-1.9 {a changed extracted netlist characterises its cell again} -setup {
+    edit [file join $out extracted inv_1.spice] .ends "* changed\n.ends"
+} -body {
+    selection [tree_views]
+} -result [list $kept_tap {views: characterising inv_1 at tt and ss}]
+
+test char-views-1.10 {a changed characteriser characterises every cell again} -setup {
+    edit [file join $tree rocsyn char.tcl] "" "# changed\n"
+} -body {
+    selection [tree_views]
+} -result [list $both]
+
+test char-views-1.11 {a changed corner characterises every cell again} -setup {
+    edit [file join $tree signoff rocsyn.limits.toml] "temp = 125" "temp = 126"
+} -body {
+    selection [tree_views]
+} -result [list $both]
+
+test char-views-1.12 {an unknown option, an option without its value, and a cell that the manifest lacks} -body {
+    set result {}
+    foreach words {{-corner tt} {-library} {tspc_mdff}} {
+        catch {tree_views {*}$words} message
+        lappend result $message
+    }
+    set result
+} -match glob -result {{rocsyn::views: unknown option '-corner' (use -out FOLDER, -library FILE or -force)} {rocsyn::views: option -library has no value} {rocsyn::views tspc_mdff: tspc_mdff is not in the manifest */tests/cases/char/library.tcl}}
 
 # INV_1 IN NGSPICE
 # The extracted inv_1 at tt. The hand value of the input

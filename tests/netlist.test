@@ -258,9 +258,59 @@ test netlist-read-12 {duplicate device name across X and M forms} -body {
     rocsyn::netlist::read [case duplicate.spice]
 } -returnCodes error -match glob -result {*duplicate.spice:4: duplicate device name MN1 (first at line 2)}
 
-test netlist-read-13 {model other than the two lv devices} -body {
+test netlist-read-13 {model other than the two lv devices, named with the netlist and its line} -body {
     rocsyn::netlist::read [case bad_model.spice]
-} -returnCodes error -match glob -result {*bad_model.spice:2: model sg13_hv_nmos of device MN1 is not accepted*}
+} -returnCodes error -result "[case bad_model.spice]:2: model sg13_hv_nmos of device MN1 is not accepted (only sg13_lv_nmos and sg13_lv_pmos)"
+
+test netlist-read-13.1 {a foreign model in synthesis names the schematic and quotes the line of its netlist, not a file that the failed run removed} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set out [file join $work foreign_model]
+    file delete -force $out
+} -body {
+    catch {rocsyn::synth foreign_model -library [case library.tcl] -out $out} message
+    list [string map [list $cases/ ""] $message] [file exists $out]
+} -result {{rocsyn::synth foreign_model: line 5 of the netlist of ../synth/foreign_model.sch (XMN Y A VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1 m=1): model sg13_hv_nmos of device MN is not accepted (only sg13_lv_nmos and sg13_lv_pmos)} 0}
+
+test netlist-read-13.6 {bin/rocsyn prints the error of a batch run once on stderr, and its traceback only to stdout} -setup {
+    set out [file join $work foreign_model_batch]
+    file delete -force $out
+    set script [join [list "rocsyn::rules load" "rocsyn::template load dense" \
+        [list rocsyn::synth foreign_model -library [case library.tcl] -out $out]] \n]
+} -body {
+    set failed [catch {exec [file join $root bin rocsyn] -c $script 2>[file join $work batch.err] >[file join $work batch.out]}]
+    set handle [open [file join $work batch.err]]
+    set errors [read $handle]
+    close $handle
+    set handle [open [file join $work batch.out]]
+    set output [read $handle]
+    close $handle
+    list $failed [string map [list $cases/ ""] $errors] [regexp -line {^rocsyn: traceback of the error$} $output] \
+        [regexp {while executing} $errors]
+} -result {1 {rocsyn: rocsyn::synth foreign_model: line 5 of the netlist of ../synth/foreign_model.sch (XMN Y A VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1 m=1): model sg13_hv_nmos of device MN is not accepted (only sg13_lv_nmos and sg13_lv_pmos)
+} 1 0}
+
+test netlist-read-13.2 {an input port that reaches no device is refused, naming the port} -body {
+    rocsyn::netlist::read [case unused_input.spice]
+} -returnCodes error -result "[case unused_input.spice]: input port C of cell reaches no gate, drain or source"
+
+test netlist-read-13.3 {an input port that reaches only the bulk of a device is refused} -body {
+    rocsyn::netlist::read [case bulk_input.spice]
+} -returnCodes error -result "[case bulk_input.spice]: input port C of cell reaches no gate, drain or source"
+
+test netlist-read-13.4 {an input port that reaches a source only is accepted} -body {
+    dict get [rocsyn::netlist::read [case pass_input.spice]] directions
+} -result {D I G I Y O VDD B VSS B}
+
+test netlist-read-13.5 {synthesis refuses an unused input before placement, naming the port and the schematic} -setup {
+    rocsyn::rules load
+    rocsyn::template load dense
+    set out [file join $work unused_input]
+    file delete -force $out
+} -body {
+    catch {rocsyn::synth unused_input -library [case library.tcl] -out $out} message
+    list [string map [list $cases/ ""] $message] [file exists $out]
+} -result {{rocsyn::synth unused_input: netlist of unused_input.sch: input port C of unused_input reaches no gate, drain or source} 0}
 
 test netlist-read-14 {three nets} -body {
     rocsyn::netlist::read [case three_nets.spice]

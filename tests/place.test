@@ -364,6 +364,234 @@ test place-seen-2 {a last column with or without its own pad gives two states} -
     list [lindex [rocsyn::place::state_key $bridged] end] [lindex [rocsyn::place::state_key $alone] end]
 } -result {0 1}
 
+# GATE PADS PAST A LONE FINGER
+# A gate with its pad in one row and a lone finger in the other has a padless
+# column bridged to the pad. The next gate's pad must clear that pad (pad plus
+# Gat.b, 0.48 um), not only the lone finger's gate line (0.395 um). Each
+# clocked stack of the latch ends in such a column. A placer that measured
+# only from the column just before put the next pad 0.425 um from the earlier
+# one, and the kit's DRC found Gat.b between the two pads.
+
+set latch [case clocked_latch.spice]
+set latches {}
+foreach drive {1 2} {
+    lassign [rocsyn::scale_drive $latch $drive] scaled
+    foreach style {dense relaxed paired} {
+        set placement [rocsyn::place::place $scaled $style]
+        dict set latches $drive $style [concat [list $placement] [dict get $placement alternatives]]
+    }
+}
+
+# Every pad against each earlier column back to the nearest pad: Gat.b between
+# the two pads, and between the pad and the gate line of a padless column.
+# Returns the faults and how many pads stand behind padless columns.
+proc pad_faults {placement} {
+    set pad [rocsyn::geom gate_pad]
+    set space [rocsyn::geom poly_space]
+    set columns [dict get $placement columns]
+    set faults {}
+    set bridged 0
+    for {set index 1} {$index < [llength $columns]} {incr index} {
+        set column [lindex $columns $index]
+        if {![dict get $column pad]} continue
+        set x [dict get $column x]
+        if {![dict get [lindex $columns $index-1] pad]} {incr bridged}
+        for {set back [expr {$index - 1}]} {$back >= 0} {incr back -1} {
+            set before [lindex $columns $back]
+            if {[dict get $before pad]} {
+                set least [expr {$pad + $space}]
+            } else {
+                set length [rocsyn::place::column_length $before]
+                set least [expr {$pad / 2 + $space + $length - $length / 2}]
+            }
+            set distance [expr {$x - [dict get $before x]}]
+            if {$distance < $least} {
+                lappend faults "[dict get $before gate] at [dict get $before x] to [dict get $column gate] at $x: $distance"
+            }
+            if {[dict get $before pad]} break
+        }
+    }
+    list $faults $bridged
+}
+
+# Drawn poly of two gate nets closer than Gat.b, corner to corner included
+proc poly_faults {placement} {
+    set space [rocsyn::geom poly_space]
+    set shapes [lsearch -all -inline -index 0 [rocsyn::route::devices $placement] poly]
+    set faults {}
+    foreach first $shapes {
+        lassign $first layer net x0 y0 x1 y1
+        foreach second $shapes {
+            lassign $second layer other u0 v0 u1 v1
+            if {[string compare $net $other] >= 0} continue
+            set dx [expr {max(0, $u0 - $x1, $x0 - $u1)}]
+            set dy [expr {max(0, $v0 - $y1, $y0 - $v1)}]
+            if {$dx * $dx + $dy * $dy < $space * $space} {
+                lappend faults "$net ($x0 $y0 $x1 $y1) $other ($u0 $v0 $u1 $v1)"
+            }
+        }
+    }
+    return $faults
+}
+
+test place-pads-1 {the densest latch at drive 1 puts a pad behind a lone finger and keeps pad and Gat.b to the pad before} -body {
+    lassign [pad_faults [lindex [dict get $latches 1 dense] 0]] faults bridged
+    list $faults [expr {$bridged > 0}]
+} -result {{} 1}
+
+test place-pads-2 {every kept placement of the latch at drive 1 and 2 keeps the pads apart} -body {
+    set found {}
+    set bridged 0
+    dict for {drive styles} $latches {
+        dict for {style placements} $styles {
+            set rank 0
+            foreach placement $placements {
+                lassign [pad_faults $placement] faults count
+                incr bridged $count
+                if {[llength $faults]} {lappend found "x$drive $style $rank: $faults"}
+                incr rank
+            }
+        }
+    }
+    list $found [expr {$bridged > 0}]
+} -result {{} 1}
+
+test place-pads-3 {the drawn poly of every kept placement of the latch keeps Gat.b between gate nets} -body {
+    set found {}
+    dict for {drive styles} $latches {
+        dict for {style placements} $styles {
+            set rank 0
+            foreach placement $placements {
+                set faults [poly_faults $placement]
+                if {[llength $faults]} {lappend found "x$drive $style $rank: [lindex $faults 0]"}
+                incr rank
+            }
+        }
+    }
+    set found
+} -result {}
+
+test place-pads-4 {runs of two and more padless columns on one gate, at drive 2, keep the next pad clear} -body {
+    lassign [rocsyn::scale_drive [case one_row.spice] 2] scaled
+    set placement [rocsyn::place::place $scaled]
+    set found {}
+    set long 0
+    foreach item [concat [list $placement] [dict get $placement alternatives]] {
+        lassign [pad_faults $item] faults
+        lappend found {*}$faults
+        set run 0
+        foreach column [dict get $item columns] {
+            if {![dict get $column pad]} {incr run; continue}
+            if {$run >= 2} {incr long}
+            set run 0
+        }
+        lappend found {*}[poly_faults $item]
+    }
+    list $found [expr {$long > 0}]
+} -result {{} 1}
+
+# The n fingers of X stand first in their row, so only the poly holds them
+# back. CLK's pad ends at 0.585 + 0.15 um, and the first gate line of X starts
+# Gat.b past it, at 0.98 - 0.065 um. The paired style gives the contacted
+# junction on VSS the crossing pitch, so the second stands 0.68 um on.
+test place-pads-5 {padless gate lines clear the pad of the gate net before their own} -setup {
+    rocsyn::place::place [lindex [rocsyn::scale_drive $latch 2] 0] paired
+} -body {
+    set fingers [lsort -command rocsyn::place::compare_fingers \
+        [rocsyn::place::fingers [lindex [rocsyn::scale_drive $latch 2] 0]]]
+    set ids [lmap finger $fingers {dict get $finger id}]
+    set columns {}
+    foreach {gate p porient n norient} {CLK MP4 0 "" 0  X MPO.0 1 "" 0  X "" 0 MNO.0 0  X "" 0 MNO.1 1} {
+        set pentry [expr {$p eq "" ? "" : [rocsyn::place::entry $fingers [lsearch -exact $ids $p] $porient]}]
+        set nentry [expr {$n eq "" ? "" : [rocsyn::place::entry $fingers [lsearch -exact $ids $n] $norient]}]
+        lappend columns [dict create gate $gate p $pentry n $nentry]
+    }
+    lassign [rocsyn::place::positions $columns] xs
+    set edge [expr {[lindex $xs 0] + [rocsyn::geom gate_pad] / 2}]
+    list $xs [lmap x [lrange $xs 2 3] {expr {$x - 130 / 2 - $edge}}]
+} -result {{585 1605 980 1660} {180 860}}
+
+test place-pads-6 {states that differ only where the gate before reaches give two states} -body {
+    set fingers [lsort -command rocsyn::place::compare_fingers [rocsyn::place::fingers $both]]
+    set ids [lmap finger $fingers {dict get $finger id}]
+    rocsyn::place::place $both
+    set pb [lsearch -exact $ids MPB]
+    set pa [lsearch -exact $ids MPA]
+    set first [dict create gate B p [rocsyn::place::entry $fingers $pb 0] n ""]
+    set second [dict create gate A p [rocsyn::place::entry $fingers $pa 0] n ""]
+    set columns [list $first $second]
+    set last [list p [list [dict get $second p] 1] n ""]
+    set used [dict create $pb 1 $pa 1]
+    set near [dict create columns $columns used $used xs {600 1080} last $last density 0 stretch 0]
+    set far [dict create columns $columns used $used xs {300 1080} last $last density 0 stretch 0]
+    list [expr {[rocsyn::place::state_key $near] ne [rocsyn::place::state_key $far]}] \
+        [rocsyn::place::reach_key $near] [rocsyn::place::reach_key $far]
+} -result {1 {150 -330} {150 -630}}
+
+# CLK stands at 0.6 um with its pad, X at 1.2 um. A later padless column of X
+# is held back by CLK's poly only where the nearer row lets it come within
+# 0.15 + 0.18 + 0.065 um of 0.6 um; a row's next finger stands at least
+# 0.31 um past its last one.
+test place-pads-7 {the reach of the run before is kept in the key only where the nearer row lets it hold a column back} -setup {
+    rocsyn::place::place [lindex [rocsyn::scale_drive $latch 2] 0] paired
+} -body {
+    set fingers [lsort -command rocsyn::place::compare_fingers \
+        [rocsyn::place::fingers [lindex [rocsyn::scale_drive $latch 2] 0]]]
+    set ids [lmap finger $fingers {dict get $finger id}]
+    set result {}
+    foreach {p n} {MPO.0 MNO.0  MPO.0 ""  "" MNO.0} {
+        set used {}
+        set columns {}
+        set last {}
+        set first [dict create gate CLK]
+        set second [dict create gate X]
+        foreach side {p n} id [list MP4 MNI] later [list $p $n] {
+            set index [lsearch -exact $ids $id]
+            dict set first $side [rocsyn::place::entry $fingers $index 0]
+            dict set used $index 1
+            dict set last $side [list [dict get $first $side] 0]
+            if {$later eq ""} {
+                dict set second $side ""
+                continue
+            }
+            set index [lsearch -exact $ids $later]
+            dict set second $side [rocsyn::place::entry $fingers $index 0]
+            dict set used $index 1
+            dict set last $side [list [dict get $second $side] 1]
+        }
+        lappend result [rocsyn::place::reach_key [dict create columns [list $first $second] \
+            used $used xs {600 1200} last $last density 0 stretch 0]]
+    }
+    set result
+} -result {{150 -} {150 -450} {150 -450}}
+
+test place-pads-8 {the reach of a run is its rightmost poly edge, whichever column holds it} -body {
+    set fingers [rocsyn::place::fingers $both]
+    set ids [lmap finger $fingers {dict get $finger id}]
+    set b [dict create gate B p [rocsyn::place::entry $fingers [lsearch -exact $ids MPB] 0] n ""]
+    set pad [dict create gate A p [rocsyn::place::entry $fingers [lsearch -exact $ids MPA] 0] n ""]
+    set lone [dict create gate A p "" n [rocsyn::place::entry $fingers [lsearch -exact $ids MNA] 0]]
+    list [rocsyn::place::poly_reach [list $b $pad $lone] {100 600 630}] \
+        [rocsyn::place::poly_reach [list $b $pad $lone] {100 600 800}] \
+        [rocsyn::place::poly_reach [list $pad $lone] {600 800}]
+} -result {{750 250} {865 250} {865 {}}}
+
+test place-pads-9 {a padded column reaches by its pad or by a longer gate, whichever is wider} -body {
+    set pad [rocsyn::geom gate_pad]
+    list [rocsyn::place::poly_half 130 1 $pad right] [rocsyn::place::poly_half 400 1 $pad right] \
+        [rocsyn::place::poly_half 400 1 $pad left] [rocsyn::place::poly_half 130 0 $pad right] \
+        [rocsyn::place::poly_half 131 0 $pad left] [rocsyn::place::poly_half 131 0 $pad right]
+} -result {150 200 200 65 65 66}
+
+test place-pads-10 {the bound stays within the width at every column of the latch} -body {
+    set found {}
+    foreach drive {1 2} {
+        lassign [bounds_of [lindex [rocsyn::scale_drive $latch $drive] 0]] width bounds
+        lappend found $width [lsort -unique [lmap bound $bounds {expr {$bound <= $width}}]]
+    }
+    set found
+} -result {4800 1 5280 1}
+
 # COST ORDER
 
 test place-cost-1 {the narrower placement wins in either order} -body {

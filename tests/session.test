@@ -13,25 +13,31 @@ set rocsyn::progress 0
 
 # THE README'S SESSION
 # bin/rocsyn reads the session from its standard input, line by line as a user
-# types it, on inv_1 and the other cells of the manifest, which the views of
-# the library need. The cells go to a folder of their own instead of build/.
+# types it. It runs on inv_1 and the tap that check needs beside it, listed in
+# a manifest of their own, so its time does not grow with the library. The
+# cells go to a folder of their own instead of build/.
+set manifest [file join $root tests cases session library.tcl]
 set library_report [file join $root build signoff rocsyn]
 set before [snapshot $library_report]
 set session [join {
     "rocsyn::rules load"
     "rocsyn::template load dense"
-    "rocsyn::synth tap -sch xschem/tap.sch -out build/tests/session"
-    "rocsyn::synth fill -sch xschem/fill.sch -out build/tests/session"
-    "rocsyn::synth tspc_mdff -sch xschem/tspc_mdff.sch -drive 2 -out build/tests/session"
-    "rocsyn::synth inv_1 -sch xschem/inv_1.sch -drive 1 -out build/tests/session"
-    "rocsyn::check inv_1 -out build/tests/session"
-    "rocsyn::views inv_1 -out build/tests/session"
+    "rocsyn::synth tap -sch xschem/tap.sch -out build/tests/session -library tests/cases/session/library.tcl"
+    "rocsyn::synth inv_1 -sch xschem/inv_1.sch -drive 1 -out build/tests/session -library tests/cases/session/library.tcl"
+    "rocsyn::check inv_1 -out build/tests/session -library tests/cases/session/library.tcl"
+    "rocsyn::views inv_1 -out build/tests/session -library tests/cases/session/library.tcl"
     "quit -noprompt"
 } \n]
 set status [catch {exec -ignorestderr sh -c "cd [list $root] && bin/rocsyn 2>[list $work/stderr]" << $session} output]
 set handle [open [file join $work stderr]]
 set errors [read $handle]
 close $handle
+
+# what check printed, up to signoff's verdict, and what views printed after it
+set lines [split $output \n]
+set verdict [lsearch -regexp $lines {^SIGNOFF PARTIAL check-inv_1 }]
+set checking [lrange $lines 0 $verdict]
+set viewing [expr {$verdict < 0 ? {} : [lrange $lines $verdict+1 end]}]
 
 test session-1.1 {the session ends without an error} -body {
     list $status $errors
@@ -48,21 +54,32 @@ test session-1.3 {the layout, abstract and reference of inv_1 are written} -body
     }
 } -result {1 1 1 1 1 1}
 
-test session-1.4 {check characterises the library first, then prints signoff's verdict on inv_1 with every check passed} -body {
-    list [regexp -line {^views: characterising inv_1, tspc_mdff, tap, fill at tt and ss$} $output] \
-        [regexp -line {^SIGNOFF PARTIAL check-inv_1 } $output] \
-        [lmap check {drc abutment lvs pex lef original logic arcs} {regexp -line "^PASS +$check " $output}]
-} -result {1 1 {1 1 1 1 1 1 1 1}}
+test session-1.4 {check characterises both cells first, a line a cell and corner, then prints signoff's verdict on inv_1 with every check passed} -body {
+    set progress [lsearch -all -inline -regexp $checking {^views: (tt|ss) \S+ done, \d+ of \d+$}]
+    list [lsearch -all -inline -regexp $checking {^views: (characterising|kept) }] \
+        [lsort [lmap line $progress {lrange $line 1 2}]] [lmap line $progress {lrange $line end-2 end}] \
+        [expr {$verdict >= 0}] \
+        [lmap check {drc abutment lvs pex lef original logic arcs} {expr {[lsearch -regexp $checking "^PASS +$check "] >= 0}}]
+} -result {{{views: characterising inv_1, tap at tt and ss}} {{ss inv_1} {ss tap} {tt inv_1} {tt tap}} {{1 of 4} {2 of 4} {3 of 4} {4 of 4}} 1 {1 1 1 1 1 1 1 1}}
 
-test session-1.6 {views on inv_1 characterises it again and writes the library's views} -body {
-    list [regexp -line {^views: characterising inv_1 at tt and ss$} $output] \
+test session-1.6 {views on inv_1 after check keeps its results and writes the views} -body {
+    list [lsearch -all -inline -regexp $viewing {^views: (characterising|kept|tt|ss) }] \
         [lmap path {lib/rocsyn_dense_tt.lib lib/rocsyn_dense_ss.lib verilog/rocsyn_dense.v lef/rocsyn_dense.lef doc/datasheet.md} {
             file exists [file join $work $path]
         }]
-} -result {1 {1 1 1 1 1}}
+} -result {{{views: kept the results of inv_1, tap at tt and ss, made from the same inputs}} {1 1 1 1 1}}
 
-test session-1.5 {check writes its own report and leaves the library's untouched} -body {
-    list [file exists [file join $root build signoff check-inv_1 report.json]] \
+test session-1.7 {only inv_1 and the tap are drawn, characterised and in the Liberty} -body {
+    set handle [open [file join $work lib rocsyn_dense_tt.lib]]
+    set liberty [read $handle]
+    close $handle
+    list [lmap path [lsort [glob -directory [file join $work gds] *.gds]] {file tail $path}] \
+        [lmap corner {tt ss} {lmap path [lsort [glob -directory [file join $work char $corner] *.txt]] {file tail $path}}] \
+        [lsort [regexp -all -inline -line {^\s*cell\s*\(\s*"?\w+"?\s*\)} $liberty]]
+} -match glob -result {{inv_1.gds tap.gds} {{inv_1.txt tap.txt} {inv_1.txt tap.txt}} {*inv_1* *tap*}}
+
+test session-1.5 {check writes its own report under the output folder and leaves the library's untouched} -body {
+    list [file exists [file join $work signoff check-inv_1 report.json]] \
         [changes $before [snapshot $library_report]]
 } -result {1 {}}
 
@@ -124,7 +141,7 @@ test session-2.4 {an output folder outside the repository} -body {
 test session-2.5 {signoff missing from PATH} -body {
     set saved $env(PATH)
     set env(PATH) [file join $work empty]
-    catch {rocsyn::check inv_1 -out build/tests/session} message
+    catch {rocsyn::check inv_1 -out build/tests/session -library $manifest} message
     set env(PATH) $saved
     set message
 } -result {rocsyn::check inv_1: signoff is not on PATH}
@@ -133,7 +150,7 @@ test session-2.6 {a failing verdict is an error that quotes it} -setup {
     fake_signoff [file join $work fail] "SIGNOFF FAIL check-inv_1 (not signed off): 5 passed; failed: drc" 1
 } -body {
     with_path [file join $work fail] {
-        catch {rocsyn::check inv_1 -out build/tests/session} message
+        catch {rocsyn::check inv_1 -out build/tests/session -library $manifest} message
     }
     set message
 } -output "SIGNOFF FAIL check-inv_1 (not signed off): 5 passed; failed: drc\n" \
@@ -143,7 +160,7 @@ test session-2.7 {a run that ends without a verdict is an error} -setup {
     fake_signoff [file join $work silent] "PASS  drc" 0
 } -body {
     with_path [file join $work silent] {
-        catch {rocsyn::check inv_1 -out build/tests/session} message
+        catch {rocsyn::check inv_1 -out build/tests/session -library $manifest} message
     }
     set message
 } -output "PASS  drc\n" -result {rocsyn::check inv_1: signoff ended without a verdict: PASS  drc}
@@ -152,7 +169,7 @@ test session-2.8 {a passing verdict is returned} -setup {
     fake_signoff [file join $work pass] "SIGNOFF PARTIAL check-inv_1 (not signed off): 9 passed" 0
 } -body {
     with_path [file join $work pass] {
-        rocsyn::check inv_1 -out build/tests/session
+        rocsyn::check inv_1 -out build/tests/session -library $manifest
     }
 } -output "SIGNOFF PARTIAL check-inv_1 (not signed off): 9 passed\n" \
   -result {SIGNOFF PARTIAL check-inv_1 (not signed off): 9 passed}
@@ -160,6 +177,11 @@ test session-2.8 {a passing verdict is returned} -setup {
 test session-2.9 {an unknown option} -body {
     catch {rocsyn::check inv_1 -corner tt} message
     set message
-} -result {rocsyn::check: unknown option '-corner' (use -out FOLDER)}
+} -result {rocsyn::check: unknown option '-corner' (use -out FOLDER, -library FILE)}
+
+test session-2.10 {a cell that the manifest given with -library lacks} -body {
+    catch {rocsyn::check tspc_mdff -out build/tests/session -library $manifest} message
+    set message
+} -match glob -result {rocsyn::check tspc_mdff: tspc_mdff is not in the manifest */tests/cases/session/library.tcl; add a row*}
 
 cleanupTests

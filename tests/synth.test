@@ -61,7 +61,7 @@ synth tap: tap cell, 0.96 um wide
 synth tap: wrote under *progress: netlist/tap.spice, netlist/tap.xschem.spice, synth/tap.options, synth/tap.report, synth/tap.rules
 } -result 1
 
-test synth-1.4 {the options file records the schematic and drive of the run} -setup {
+test synth-1.4 {the options file records the schematic, drive and kind of the run} -setup {
     rocsyn::rules load
     rocsyn::template load dense
     set out [fresh options]
@@ -71,7 +71,7 @@ test synth-1.4 {the options file records the schematic and drive of the run} -se
     set text [string trim [read $handle]]
     close $handle
     set text
-} -result [list schematic $tap drive 3]
+} -result {schematic xschem/tap.sch drive 3 kind tap}
 
 # PROVENANCE
 test synth-2.1 {a rule of foreign source stops synthesis before any file} -setup {
@@ -427,24 +427,65 @@ test synth-7.2 {a make that fails to start Magic leaves every file of the cell} 
     list $failed [string match "*start-up file*not found*" $message] $changed
 } -result {1 1 {}}
 
+proc write_options {out cell text} {
+    file mkdir [file join $out synth]
+    set handle [open [file join $out synth $cell.options] w]
+    puts $handle $text
+    close $handle
+}
+
 test synth-7.3 {stale names a cell whose options record is missing or differs, and only those} -setup {
     set out [fresh stale]
     file mkdir [file join $out gds] [file join $out synth]
     foreach cell {tspc_mdff tap} {close [open [file join $out gds $cell.gds] w]}
-    set handle [open [file join $out synth tap.options] w]
-    puts $handle [list schematic [file join $root xschem tap.sch] drive 1]
-    close $handle
+    write_options $out tap {schematic xschem/tap.sch drive 1 kind tap}
 } -body {
     set first [rocsyn::stale $out]
-    set handle [open [file join $out synth tspc_mdff.options] w]
-    puts $handle [list schematic [file join $root xschem tspc_mdff.sch] drive 2]
-    close $handle
+    write_options $out tspc_mdff {schematic xschem/tspc_mdff.sch drive 2 kind row}
     set second [rocsyn::stale $out]
-    set handle [open [file join $out synth tspc_mdff.options] w]
-    puts $handle [list schematic [file join $root xschem tspc_mdff.sch] drive 1]
-    close $handle
+    write_options $out tspc_mdff {schematic xschem/tspc_mdff.sch drive 1 kind row}
     list $first $second [rocsyn::stale $out]
 } -result {tspc_mdff {} tspc_mdff}
+
+test synth-7.4 {a record that differs from the row in kind or schematic alone, or lacks the kind, is stale} -setup {
+    set out [fresh stale_fields]
+    file mkdir [file join $out gds]
+    close [open [file join $out gds tap.gds] w]
+} -body {
+    lmap record {
+        {schematic xschem/tap.sch drive 1 kind tap}
+        {schematic xschem/tap.sch drive 1 kind fill}
+        {schematic xschem/fill.sch drive 1 kind tap}
+        {schematic xschem/tap.sch drive 1}
+        {schematic xschem/tap.sch drive 1 kind tap kind tap}
+        {schematic xschem/tap.sch drive 1 kind}
+    } {
+        write_options $out tap $record
+        rocsyn::stale $out
+    }
+} -result {{} tap tap tap tap tap}
+
+test synth-7.5 {the cases' manifest at a drive of its own: the row's drive is not compared} -setup {
+    set out [fresh stale_cases]
+    file mkdir [file join $out gds]
+    foreach cell {case_one_row case_two_over_one} {close [open [file join $out gds $cell.gds] w]}
+    write_options $out case_one_row {schematic tests/cases/synth/case_one_row.sch drive 2 kind row}
+    write_options $out case_two_over_one {schematic tests/cases/synth/case_two_over_one.sch drive 1 kind row}
+} -body {
+    list [rocsyn::stale $out -library $manifest -drive 2] [rocsyn::stale $out -library $manifest -drive 1] \
+        [rocsyn::stale $out -library $manifest]
+} -result {case_two_over_one case_one_row case_one_row}
+
+test synth-7.6 {a schematic outside the repository is recorded by its whole path} -body {
+    list [rocsyn::options_record /tmp/elsewhere/tap.sch 1 tap] \
+        [rocsyn::options_record [file join $root xschem .. xschem tap.sch] 1 tap]
+} -result {{schematic /tmp/elsewhere/tap.sch drive 1 kind tap} {schematic xschem/tap.sch drive 1 kind tap}}
+
+test synth-7.7 {stale refuses an unknown option and a manifest that is not there} -body {
+    list [catch {rocsyn::stale $work -size 2} message] $message \
+        [catch {rocsyn::stale $work -library [file join $work none.tcl]} message] $message
+} -result [list 1 {rocsyn::stale: unknown option '-size' (use -library FILE, -drive N)} \
+    1 "manifest [file join $work none.tcl] not found"]
 
 # ORIGIN OF THE TABLE FOR ROUTING WORKERS
 test synth-8.1 {the table's origin names the PDK_ROOT, kit and deck it was loaded from} -setup {

@@ -1,0 +1,11 @@
+# cell        schematic              drive  kind
+set library {
+    {tap        xschem/tap.sch         1      tap}
+    {fill       xschem/fill.sch        1      fill}
+}
+
+# LOGIC OF EACH CELL
+set logic {
+    tap        none
+    fill       none
+}

@@ -1,0 +1,3 @@
+set library {
+    {inv_a    inv_a.sch       0      row}
+}

@@ -1,0 +1,7 @@
+set library {
+    {inv_a    inv_a.sch       1      row}
+}
+
+set logic {
+    inv_a    comb {Y {!A}}
+}

@@ -1,0 +1,5 @@
+[library]
+tap = "tap"
+
+[[cell]]
+cells = ["inv_a", "dff_a", "tap"]

@@ -1,0 +1,2 @@
+[library]
+cells = ["inv_a" "dff_a", "tap"]

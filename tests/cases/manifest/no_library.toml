@@ -1,0 +1,5 @@
+[vars]
+build = "build"
+
+[[library]]
+cells = ["inv_a", "dff_a", "tap"]

@@ -1,0 +1,3 @@
+set logic {
+    inv_a    {comb {Y {!A}}}
+}

@@ -1,0 +1,3 @@
+set library {
+    {inv_a    {}       1      row}
+}

@@ -1,0 +1,5 @@
+[library]
+cells = ["inv_a", "dff_a", "tap"]
+
+[library]
+tap = "tap"

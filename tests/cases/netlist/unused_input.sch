@@ -1,0 +1,37 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Inverter with a second input C that reaches no device.} -160 -260 0 0 0.3 0.3 {}
+C {ipin.sym} -160 0 0 0 {name=p1 lab=A}
+C {opin.sym} 160 0 0 0 {name=p2 lab=Y}
+C {ipin.sym} -160 100 0 0 {name=p5 lab=C}
+C {iopin.sym} -100 -200 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -100 200 0 1 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP
+l=0.13u
+w=0.74u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 -90 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -60 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=l4 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN
+l=0.13u
+w=0.50u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 60 0 0 {name=l5 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 20 60 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 90 0 1 {name=l8 sig_type=std_logic lab=VSS}

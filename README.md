@@ -18,7 +18,14 @@ rocsyn::views tspc_mdff
 
 `rules load` reads the rule values from the kit's KLayout DRC deck, `template load` reads the row template, and `synth` writes the layout and the LVS reference. `check` runs the sign-off checks on that one cell, and `views` characterises it and writes the library's LEF, Liberty, Verilog and datasheet.
 
-The shell reads commands from its standard input, so a session can also be piped in (`bin/rocsyn < session.tcl`). `bin/rocsyn -c 'COMMANDS'` runs a script in batch and exits non-zero on an error.
+The shell reads commands from its standard input, so a session can also be piped in (`bin/rocsyn < session.tcl`). Magic then goes on after an error and exits 0, so a piped session must never stand in a script or a make recipe. A scripted session is run with `-c`, which stops at the first error, prints its message once on stderr and exits 1:
+
+```sh
+bin/rocsyn -c 'source session.tcl'
+bin/rocsyn -c 'rocsyn::rules load; rocsyn::template load dense; rocsyn::synth inv_1'
+```
+
+The traceback of the error goes to stdout when that is a file or a pipe (make's build/log/CELL.log), and is left out at a terminal. The Makefile runs its plain Tcl steps through `bin/rocsyn-tcl 'COMMANDS'`, which loads the package in tclsh and exits 1 on an error in the same way.
 
 `synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the first CI run of the first-release layout, held to two cores with `taskset -c 0,1` and building two cells at a time, tap and fill took 0.9 s each, inv_1 2.7 s and tspc_mdff at drive 2 24.1 s.
 
@@ -42,7 +49,7 @@ The results are, for a cell CELL under the output folder:
 | netlist/CELL.spice | the LVS reference: xschem's netlist with the drive applied, and a header naming the widened devices |
 | synth/CELL.report | the synthesis report: kind, schematic, drive and the widened devices, size, device and finger counts, diffusion trails, uncontacted junctions with their drawn pitch and how far they are drawn over their own pitch, the placement that routed, routing passes and vias |
 | synth/CELL.rules | every rule key used, with its value and the deck file and line it came from |
-| synth/CELL.options | the schematic and drive of the run, which make compares with library.tcl |
+| synth/CELL.options | the schematic (from the repository root when it lies inside it), drive and kind of the run, which make compares with the cell's row of library.tcl |
 
 ### Largest drive
 
@@ -50,13 +57,13 @@ A cell must fit between two taps of a row, so it may be at most the tap pitch (3
 
 ### Checking one cell
 
-`rocsyn::check CELL` runs `signoff run signoff/cell.toml` on the cell and the tap from the repository root, with the checks drc, abutment, lvs, pex, lef, original, logic and arcs. It prints what signoff prints and returns the verdict line, or raises an error that quotes it when signoff fails. signoff/cell.toml holds the kit and the corners but none of the library's specification rows, so a row about another cell cannot fail the run. Its report goes to build/signoff/check-CELL, and the library's report in build/signoff/rocsyn is never touched. A block is not routed for one cell, so the routed check is left to the library's run, and so is the liberty check, which reads every cell of the Liberty files.
+`rocsyn::check CELL ?-out FOLDER? ?-library FILE?` runs `signoff run signoff/cell.toml` on the cell and the tap from the repository root, with the checks drc, abutment, lvs, pex, lef, original, logic and arcs. It prints what signoff prints and returns the verdict line, or raises an error that quotes it when signoff fails. signoff/cell.toml holds the kit and the corners but none of the library's specification rows, so a row about another cell cannot fail the run. Its report goes to signoff/check-CELL under the output folder (build/signoff/check-CELL by default), and the library's report in build/signoff/rocsyn is never touched. A block is not routed for one cell, so the routed check is left to the library's run, and so is the liberty check, which reads every cell of the Liberty files.
 
-`check` first runs `views` on its output folder, which characterises only the cells whose results are missing or older than their layout, so that logic and arcs judge the views of the cell as drawn. Every cell of the manifest must therefore have been synthesised into that folder (`make`, or `rocsyn::synth` for each). `-out FOLDER` checks the cells of another output folder inside the repository.
+`check` first runs `views` on its output folder, which characterises only the cells whose results are missing or were made from other inputs, so that logic and arcs judge the views of the cell as drawn. Every cell of the manifest must therefore have been synthesised into that folder (`make`, or `rocsyn::synth` for each). `-out FOLDER` checks the cells of another output folder inside the repository. `-library FILE` takes the cells from another manifest, which must list the tap beside a row cell; `check` and `views` then need only that manifest's cells in the output folder. The README session test runs this way on inv_1 and the tap alone (tests/cases/session/library.tcl).
 
 ### Characterisation and views
 
-`rocsyn::views ?CELL ...?` characterises the named cells, and every cell whose results are missing or older than its layout or the characteriser, at each corner of the locked limits (tt: mos_tt, 1.2 V, 25 C; ss: mos_ss, 1.08 V, 125 C). It first has signoff extract the cells (`signoff extract`), because the arcs check compares against that netlist. Each corner runs as one ngspice process in pipe mode with one thread, in its own folder build/char/CORNER, and the corners run in parallel. Then it writes the views of the whole manifest.
+`rocsyn::views ?-out FOLDER? ?-library FILE? ?-force? ?CELL ...?` characterises every cell of the manifest whose results are missing, unreadable or made from other inputs, at each corner of the locked limits (tt: mos_tt, 1.2 V, 25 C; ss: mos_ss, 1.08 V, 125 C). Each results file records a SHA-256 of its inputs: the cell's GDS and extracted netlist, its ports, logic and area, the corner's process, supply and temperature, the kit folder, and rocsyn/char.tcl, char_worker.tcl and liberty.tcl. File times are not used, because a checkout or a copy moves them. Naming a cell only checks that it is in the manifest. `-force` characterises the named cells anyway, or every cell when none is named, and deleting a cell's results file does the same for that cell. A change of the kit's model files or of ngspice is not in the record, so it needs `-force`. As it goes, `views` prints a line for each cell and corner whose results are complete (`views: tt inv_1 done, 1 of 8`) and names the cells whose results it kept. It first has signoff extract the cells (`signoff extract`), because the arcs check compares against that netlist. Each corner runs as one ngspice process in pipe mode with one thread, in its own folder build/char/CORNER, and the corners run in parallel. Then it writes the views of the whole manifest.
 
 | figure | method |
 |---|---|
@@ -69,13 +76,13 @@ A cell must fit between two taps of a row, so it may be at most the tap pitch (3
 
 | file | contents |
 |---|---|
-| build/char/CORNER/CELL.txt | the results of one cell at one corner, one figure a line in SI units |
+| build/char/CORNER/CELL.txt | the results of one cell at one corner, one figure a line in SI units, after a comment line with the signature of its inputs |
 | build/lib/rocsyn_dense_CORNER.lib | Liberty of every cell at the corner |
 | build/verilog/rocsyn_dense.v | a module a cell, with a specify block from the tt Liberty |
 | build/lef/rocsyn_dense.lef | the DenseSite site and every macro, from Magic's LEF of each cell |
 | build/doc/datasheet.md | the datasheet, from the same results |
 
-`make views` runs it for the library and `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the first CI run of the views, held to two cores, the views stage (extraction, characterisation of the four cells at both corners, and the views) took 74 s.
+`make views` runs it for the library. The views are written into a scratch folder and moved into place only when all of them are written, so a failure leaves the last good set. `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed; it checks that every view is present before it copies any. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the first CI run of the views, held to two cores, the views stage (extraction, characterisation of the four cells at both corners, and the views) took 74 s.
 
 ### Routing processes
 
@@ -97,7 +104,7 @@ Wrong inputs stop the flow with a message that names them: a missing LEF, Libert
 
 ## Study
 
-`make study` runs the benches of the study with `signoff sim` on the netlists that signoff extracts, at tt and ss, and leaves their tables under build/study/. bench/ripple16.sp is the paper's divide-by-16 ripple counter of four tspc_mdff with inv_1 feedback. It searches the highest input frequency at which the counter divides exactly by 16 (a log bisection of eight steps between 0.25 and 8 GHz), measures the energy per input cycle there, and repeats the counter at that frequency and one step above it over twice the output periods as a cross-check. The same bench is a [[bench]] of signoff/rocsyn.toml whose rows are stretch rows, so signoff records the figures without gating on them. The datasheet takes its counter table from build/study, which is why `make views` runs the study first.
+`make study` runs the benches of the study with `signoff sim` on the netlists that signoff extracts, at tt and ss, and leaves their tables under build/study/. Each bench runs into build/study/BENCH.part and is moved into place only when its table passes the check of its figures, so a failed run leaves no values.csv for a later target to trust (its logs stay in BENCH.part). bench/ripple16.sp is the paper's divide-by-16 ripple counter of four tspc_mdff with inv_1 feedback. It searches the highest input frequency at which the counter divides exactly by 16 (a log bisection of eight steps between 0.25 and 8 GHz), measures the energy per input cycle there, and repeats the counter at that frequency and one step above it over twice the output periods as a cross-check. The same bench is a [[bench]] of signoff/rocsyn.toml whose rows are stretch rows, so signoff records the figures without gating on them. The datasheet takes its counter table from build/study, which is why `make views` runs the study first.
 
 bench/compare.sp compares tspc_mdff with the kit's sg13g2_dfrbp_1 on the extracted netlists of both (signoff extracts the kit cell too): area, clock energy per cycle with D held and with D toggling, clock-to-Q at 30 ps and 3 fF, and the highest toggle rate, each with the ratio ours to kit in the datasheet. `make study` cross-checks the clock pin's energy of both cells against C V2 of their extracted clock load and stops when the two differ by more than the factor 0.7 to 1.4.
 
@@ -105,9 +112,15 @@ doc/charge_sharing.md redoes the paper's charge-sharing analysis of y2 for our l
 
 ## Adding a cell
 
-1. Draw the schematic as xschem/CELL.sch, with the kit's sg13_lv_nmos and sg13_lv_pmos devices (no other model is accepted), ipin, opin and iopin symbols for the ports, and VDD and VSS as iopins. Devices wider than a row are folded by the placer.
-2. Add a row to library.tcl: the cell name, the schematic, the drive and the kind. `synth` refuses a cell that has no row.
-3. Run `make`, then `make signoff`.
+A new cell needs its schematic, two entries in library.tcl, a place in signoff/rocsyn.toml, a block that uses it, and committed views. The steps, in order:
+
+1. Draw the schematic as xschem/CELL.sch, with the kit's sg13_lv_nmos and sg13_lv_pmos devices (no other model is accepted), ipin, opin and iopin symbols for the ports, and VDD and VSS as iopins. Every input must reach a gate, drain or source, or the netlist is refused. Devices wider than a row are folded by the placer.
+2. Add a row to `set library` in library.tcl (the cell name, the schematic, the drive and the kind) and the cell's logic to `set logic` in the same file. The logic is `comb {X {A|B}}` for outputs with their Liberty functions (`!` not, `&` and, `|` or, `^` exclusive or), `dff {data D clock CLK output Q}` for a rising-edge D flip-flop, or `none` for a tap or fill.
+3. Add the cell to `cells` in the [library] table of signoff/rocsyn.toml. `make test` fails and names the cell while library.tcl and signoff/rocsyn.toml disagree, or while a row has no logic.
+4. Run `make`, which builds the new cell only.
+5. Use the cell in a block of block/. Until one does, the routed check fails for it, so add a row to signoff/pending that says why, for example `rocsyn:routed:uses/or2_1   or2_1 is not used in a block yet`.
+6. Run `make update-views` and commit lib/, verilog/, lef/ and doc/datasheet.md with the schematic, because the rebuilt check holds them equal to a fresh build.
+7. Run `make signoff`. It ends SIGNOFF PASS, or SIGNOFF OPEN with only the rows of step 5 open.
 
 The kind column sets the LEF class and what synthesis expects:
 
@@ -126,7 +139,7 @@ make          # builds every cell of library.tcl
 make test     # runs the unit tests
 ```
 
-`make` writes build/gds, build/mag, build/lef, build/netlist and build/synth for each cell and prints one summary line a cell. Magic's own messages go to build/log/CELL.log. `make -j2` builds two cells at a time. A cell is rebuilt when its schematic or the package changes, and also when its last synthesis used another schematic or drive than its row of library.tcl (for example a `synth` from the Magic shell with another `-drive`). `make cases` builds the synthesis cases of tests/cases/synth at drive 1 and 2, which CI judges with signoff/cases.toml. `make signoff` runs the sign-off of the whole library, and `make clean` removes build/.
+`make` writes build/gds, build/mag, build/lef, build/netlist and build/synth for each cell and prints one summary line a cell. Magic's own messages go to build/log/CELL.log. `make -j2` builds two cells at a time. Every file that synth writes is a target, so a missing one rebuilds its cell. A cell is rebuilt when the schematic that its row names or the package changes, and when its last synthesis used another schematic, drive or kind than its row of library.tcl (for example a `synth` from the Magic shell with another `-drive`). An edit of one row of library.tcl therefore rebuilds that cell only. make reads library.tcl through `rocsyn::manifest` and stops with the reader's message when it does not load, and every Tcl step of make exits non-zero on an error. `make cases` builds the synthesis cases of tests/cases/synth at drive 1 and 2, which CI judges with signoff/cases.toml. `make signoff` runs the sign-off of the whole library, and `make clean` removes build/.
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. bin/rocsyn, the Makefile and .ci/run take PDK_ROOT from the environment and fall back to /opt/pdk, so `PDK_ROOT=/path/to/kits make` points all of them at another installation.
 
@@ -162,7 +175,7 @@ The first release holds four cells, each drawn from its schematic by `synth` wit
 | tap | tap | well and substrate ties | 1 | 0.96 x 2.94 |
 | fill | fill | rails, well and implant | 1 | 0.48 x 2.94 |
 
-In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2, D/CLK and spacing faults are caught. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, and series pairs in both rows, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
+In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2, D/CLK and spacing faults are caught. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, series pairs in both rows, and a clocked-inverter latch whose stacks end in lone fingers, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
 
 signoff passes every check of the first release (inv_1, tspc_mdff, tap, fill and div16) and ends SIGNOFF PASS. No release is cut, because signoff/pending still lists what the specification holds beyond it: the other eight cells, the prescaler and demo, the shuttle run, the next release's corners, and the toggle searches that ngspice does not finish.
 
