@@ -7,8 +7,11 @@ SOURCES = $(wildcard rocsyn/*.tcl templates/*.tcl)
 # TCL IN MAKE
 # Tcl runs through bin/rocsyn-tcl, which exits 1 on an error, because tclsh
 # reading a pipe exits 0. A $(shell) whose Tcl fails stops make.
+# clean, test and shell read no manifest, so that they still run while
+# library.tcl is broken.
 TCL = tclsh bin/rocsyn-tcl
-tcl_output = $(shell $(TCL) '$(1)')$(if $(filter 0,$(.SHELLSTATUS)),,$(error the Tcl of this line failed))
+READS_MANIFEST := $(filter-out clean test shell,$(or $(MAKECMDGOALS),all))
+tcl_output = $(if $(READS_MANIFEST),$(shell $(TCL) '$(1)')$(if $(filter 0,$(.SHELLSTATUS)),,$(error the Tcl of this line failed)))
 
 # Every file that synth writes for CELL under FOLDER: $(call synth_files,CELL,FOLDER)
 synth_files = $(foreach cell,$(1),$(addprefix $(2)/,gds/$(cell).gds mag/$(cell).mag lef/$(cell).lef \

@@ -449,7 +449,7 @@ followed as a new user, and the flow fed bad inputs.
      - medium
      - Every file that synth writes is a target, and the record of a run
        holds schematic, drive and kind, so only a changed row rebuilds.
-     - make-5.1 to 7.1; synth-7.3 to 7.7
+     - make-5.1 to 7.2; synth-7.3 to 7.7
    * - G4
      - The README's steps for a new cell ended SIGNOFF FAIL. An unused input
        failed only after 14 s of routing, a bad cell name only in make, and
@@ -481,3 +481,11 @@ followed as a new user, and the flow fed bad inputs.
      - The painter puts VDD on the rail inside the template's NWell, and
        synth checks each LEF it writes before anything is published.
      - supplies tests, including a patched painter on fill
+   * - G8
+     - The painter's new ``port_spot`` left tests/faults/d_clk_swapped.patch
+       unable to apply, and signoff's faults check ended in an error in CI;
+       no unit test had seen it.
+     - medium
+     - The patch follows the new painter, and a test applies every planted
+       fault's patch to the tree.
+     - faults-2 and faults-3 of each patch; faults in CI

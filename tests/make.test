@@ -300,4 +300,14 @@ test make-7.1 {a manifest that fails its reader's checks or does not parse stops
     set result
 } -result {{1 1 {}} {1 1 {}} {1 1 {}}}
 
+test make-7.2 {clean runs while the manifest does not load, and all still stops} -setup {
+    set copy [fresh manifest_clean]
+    file copy -force [file join $::inputs unclosed.tcl] [file join $copy library.tcl]
+} -body {
+    lassign [make_in $copy {} -n all] all_status all_output
+    lassign [make_in $copy {} clean] status output
+    list [expr {$all_status != 0}] [string match "*missing close-brace*" $all_output] \
+        $status [file exists [file join $copy build]]
+} -result {1 1 0 0}
+
 cleanupTests

@@ -27,7 +27,7 @@ bin/rocsyn -c 'rocsyn::rules load; rocsyn::template load dense; rocsyn::synth in
 
 The traceback of the error goes to stdout when that is a file or a pipe (make's build/log/CELL.log), and is left out at a terminal. The Makefile runs its plain Tcl steps through `bin/rocsyn-tcl 'COMMANDS'`, which loads the package in tclsh and exits 1 on an error in the same way.
 
-`synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the first CI run of the first-release layout, held to two cores with `taskset -c 0,1` and building two cells at a time, tap and fill took 0.9 s each, inv_1 2.7 s and tspc_mdff at drive 2 24.1 s.
+`synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the CI run at commit 01de348, held to two cores with `taskset -c 0,1` and building two cells at a time, tap and fill took 0.8 s each, inv_1 4.8 s and tspc_mdff at drive 2 39.3 s.
 
 ### Options of synth
 
@@ -82,7 +82,7 @@ A cell must fit between two taps of a row, so it may be at most the tap pitch (3
 | build/lef/rocsyn_dense.lef | the DenseSite site and every macro, from Magic's LEF of each cell |
 | build/doc/datasheet.md | the datasheet, from the same results |
 
-`make views` runs it for the library. The views are written into a scratch folder and moved into place only when all of them are written, so a failure leaves the last good set. `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed; it checks that every view is present before it copies any. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the first CI run of the views, held to two cores, the views stage (extraction, characterisation of the four cells at both corners, and the views) took 74 s.
+`make views` runs it for the library. The views are written into a scratch folder and moved into place only when all of them are written, so a failure leaves the last good set. `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed; it checks that every view is present before it copies any. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the CI run at commit 01de348 the views stage (extraction, characterisation of the four cells at both corners, and the views) took 115 s.
 
 ### Routing processes
 
@@ -157,6 +157,23 @@ The tools needed are:
 | `signoff` | the project's sign-off command |
 
 .ci/run installs the Debian packages it uses where they are missing and runs the tests, the build, the views, the block, the synthesis cases and the sign-off in that order.
+
+### CI stage times
+
+CI must end within 60 minutes on a machine with 2 cores. .ci/run prints the time of each stage at the end. The measured column is from the run at commit 01de348 on a clean clone held to two cores (`taskset -c 0,1`, empty environment), which ended SIGNOFF PASS. The plan's estimate is for the whole library of twelve cells and the prescaler.
+
+| stage | what it runs | measured (s) | plan estimate (wall minutes) |
+|---|---|---|---|
+| test | `make test`, 698 tests; the README session on inv_1 and the tap only | 266 | 4 |
+| build | `make -j2`, four cells | 42 | 2 |
+| study | ripple counter and the comparison with sg13g2_dfrbp_1, tt and ss | 166 | 5 (at stated figures) |
+| views | extraction, characterisation of four cells at tt and ss, views | 115 | 5 |
+| block | div16 in OpenROAD and its GDS | 6 | 2 |
+| cases | six synthesis cases at drive 1 and 2, and their drawn checks | 176 | 5 |
+| signoff | the library's run with three faults, each rebuilding tspc_mdff | 335 | 18 |
+| total | | 1107 | 48 (with the prescaler at its two limits) |
+
+The cases stage is led by case_clocked_latch at drive 1 (120 s in that run), where the router fails 23 placements before one routes.
 
 ## Sign-off
 
