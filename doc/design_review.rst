@@ -469,10 +469,11 @@ followed as a new user, and the flow fed bad inputs.
      - char-record-1.1 to 1.5, char-views-1.1 to 1.12; session-1.6
    * - G6
      - The README session test synthesised and characterised the whole
-       library (174 s of the test stage), which the build does again.
+       library, which the build does again (session.test alone took 173.6 s
+       on the old code).
      - low
      - It runs on inv_1 and the tap in its own folder with ``-library``
-       (21 s).
+       (26 s for session.test alone, one run on an idle machine).
      - session-1.1 to 1.7
    * - G7
      - A fill with VDD and VSS labels exchanged passed every check but
