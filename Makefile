@@ -87,24 +87,35 @@ cases: $(foreach drive,$(CASE_DRIVES),$(call synth_files,$(CASES),$(BUILD)/cases
 # check of signoff holds equal to a fresh build.
 VIEWS = lib/rocsyn_dense_tt.lib lib/rocsyn_dense_ss.lib verilog/rocsyn_dense.v lef/rocsyn_dense.lef doc/datasheet.md
 
+# After the views, the figures of the study that the Liberty also holds are
+# compared with it: each cell's figures and held-state leakage, and setup and
+# hold of tspc_mdff by the delay criterion. The kit cell's setup and hold by
+# the captured value are compared with the kit's own Liberty.
 views: all study
 	@$(TCL) 'puts [join [rocsyn::views -out {$(BUILD)}] "\n"]'
+	@$(TCL) 'puts [join [rocsyn::constraints::cross_check {$(BUILD)/study/constraints/spec/values.csv} \
+	    {$(BUILD)/lib/rocsyn_dense_{corner}.lib} {$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib} \
+	    signoff/rocsyn.limits.toml [rocsyn::manifest]] "\n"]'
+	@$(TCL) 'puts [join [rocsyn::cells::cross_check {$(BUILD)/study/cells/spec/values.csv} \
+	    {$(BUILD)/lib/rocsyn_dense_{corner}.lib} [rocsyn::manifest]] "\n"]'
 
 # STUDY
 # signoff sim exits 0 even when the deck prints no figure, so each table is
 # read back and checked. A bench runs into BENCH.part and is moved into place
 # only when its check passes, so a failed run leaves no values.csv for the
 # next make or the datasheet to trust, and its files stay in BENCH.part.
-# $(call study_run,BENCH,CONFIG,CHECK), where CHECK names a variable whose
-# value, called with the table's folder, is the Tcl of the check.
+# $(call study_run,BENCH,CONFIG,CHECK,MORE), where CHECK names a variable
+# whose value, called with the table's folder, is the Tcl of the check, and
+# MORE names further benches that run into the same table.
 define study_run
 @rm -rf $(BUILD)/study/$(1) $(BUILD)/study/$(1).part
-signoff sim $(2) $(1) -D build=$(BUILD) --out $(BUILD)/study/$(1).part -j 2
+signoff sim $(2) $(1) $(4) -D build=$(BUILD) --out $(BUILD)/study/$(1).part -j 2
 @$(TCL) '$(call $(3),$(BUILD)/study/$(1).part/spec)'
 @mv $(BUILD)/study/$(1).part $(BUILD)/study/$(1)
 endef
 
-study: $(BUILD)/study/ripple16/spec/values.csv $(BUILD)/study/compare/spec/values.csv
+study: $(BUILD)/study/ripple16/spec/values.csv $(BUILD)/study/compare/spec/values.csv \
+    $(BUILD)/study/constraints/spec/values.csv $(BUILD)/study/cells/spec/values.csv
 
 # The ripple counter's table must hold every figure at every corner.
 counter_check = if {![dict size [rocsyn::datasheet::counter {$(1)/values.csv}]]} {error "no figures in $(1)/values.csv"}
@@ -112,14 +123,34 @@ counter_check = if {![dict size [rocsyn::datasheet::counter {$(1)/values.csv}]]}
 $(BUILD)/study/ripple16/spec/values.csv: bench/ripple16.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
 	$(call study_run,ripple16,signoff/rocsyn.toml,counter_check)
 
-# The comparison with sg13g2_dfrbp_1, whose clock energy is cross-checked
-# against C V^2 of the clock load of both extracted cells.
-compare_check = puts [join [rocsyn::compare::cross_check {$(1)} \
-    {$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} \
-    [rocsyn::compare::lef_files {$(BUILD)/lef/tspc_mdff.lef}]] "\n"]
+# The comparison with sg13g2_dfrbp_1 and sg13g2_inv_1. The clock pin energies
+# are cross-checked against C V^2 of the clock load of both extracted
+# flip-flops, and the input capacitance of both inverters against their gate
+# and wiring load. Both benches run into the one table of compare.
+COMPARE_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+COMPARE_LEFS = [rocsyn::compare::lef_files {$(BUILD)/lef/{cell}.lef}]
+compare_check = puts [join [concat \
+    [rocsyn::compare::cross_check {$(1)} {$(COMPARE_MODELS)} -lefs $(COMPARE_LEFS)] \
+    [rocsyn::compare::input_check {$(1)} {$(COMPARE_MODELS)} -lefs $(COMPARE_LEFS)]] "\n"]
 
-$(BUILD)/study/compare/spec/values.csv: bench/compare.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
-	$(call study_run,compare,signoff/rocsyn.toml,compare_check)
+$(BUILD)/study/compare/spec/values.csv: bench/compare.sp bench/compare_inv.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(call study_run,compare,signoff/rocsyn.toml,compare_check,compare_inv)
+
+# Setup and hold of tspc_mdff and sg13g2_dfrbp_1 by the captured value and by
+# the delay criterion. The reader fails unless every figure is there.
+constraints_table = rocsyn::constraints::figures {$(1)/values.csv}
+
+$(BUILD)/study/constraints/spec/values.csv: bench/constraints.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(call study_run,constraints,signoff/rocsyn.toml,constraints_table)
+
+# The figures that each cell is chosen by, with the held-state leakage and
+# the clock energies as a second simulation. The reader fails unless every
+# row is there at both corners, and views compares the table with the
+# Liberty it has just written.
+cells_table = rocsyn::cells::figures {$(1)/values.csv}
+
+$(BUILD)/study/cells/spec/values.csv: bench/cells.sp signoff/rocsyn.toml $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(call study_run,cells,signoff/rocsyn.toml,cells_table)
 
 # The toggle searches of tspc_mdff, outside study and CI while ngspice stops
 # some of their long quiet runs (see signoff/pending).

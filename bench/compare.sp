@@ -107,11 +107,12 @@ if $broken eq 0
     let energy_$case = charge * supply / $cycles * 1e15
   end
 
-  * clock pin charge times VDD per cycle, with D held low
+  * clock pin energy per cycle
   * An ideal source takes back on the falling edge what it gave on the rising
   * one, so its own v times i nets out near zero. The charge that it gives
   * while the clock is high, from each rising edge to the next falling one, is
-  * what a clock driver would draw from its supply.
+  * what a clock driver would draw from its supply, and that charge times VDD
+  * is counted.
   let high_phase = slices * 0
   let index = 0
   while index lt $cycles
@@ -119,10 +120,10 @@ if $broken eq 0
     let high_phase = high_phase + ((stamp gt from) and (stamp le from + $tclk / 2))
     let index = index + 1
   end
-  foreach cell ours kit
-    let current = -i(vclk_low_$cell)
+  foreach case low_ours high_ours toggle_ours low_kit high_kit toggle_kit
+    let current = -i(vclk_$case)
     let charge = mean((current[1,$last] + current[0,$prior]) / 2 * step * high_phase) * length(high_phase)
-    let clock_$cell = charge * supply / $cycles * 1e15
+    let pin_$case = charge * supply / $cycles * 1e15
   end
 
   * clock to Q at the rising edges 3 and 4, where Q rises and then falls
@@ -135,23 +136,26 @@ if $broken eq 0
     meas tran fall_$cell trig v(clk_toggle_$cell) val=$half rise=1 td=$edge_fall targ v(q_toggle_$cell) val=$half fall=1 td=$edge_fall
   end
 
-  let ours_held_low_fj = energy_low_ours
-  let ours_held_high_fj = energy_high_ours
-  let ours_held_fj = (energy_low_ours + energy_high_ours) / 2
-  let ours_toggle_fj = energy_toggle_ours
-  let kit_held_low_fj = energy_low_kit
-  let kit_held_high_fj = energy_high_kit
-  let kit_held_fj = (energy_low_kit + energy_high_kit) / 2
-  let kit_toggle_fj = energy_toggle_kit
-  let ours_clock_pin_fj = clock_ours
-  let kit_clock_pin_fj = clock_kit
-  let ours_rise_ps = rise_ours * 1e12
-  let ours_fall_ps = fall_ours * 1e12
-  let kit_rise_ps = rise_kit * 1e12
-  let kit_fall_ps = fall_kit * 1e12
-  print ours_held_low_fj ours_held_high_fj kit_held_low_fj kit_held_high_fj
-  print ours_held_fj ours_toggle_fj kit_held_fj kit_toggle_fj
-  print ours_clock_pin_fj kit_clock_pin_fj
+  * FIGURES OF THE ENERGY RUN
+  * The held figure is the mean of D low and D high, and the total is the
+  * supply energy plus the clock pin energy.
+  foreach cell ours kit
+    let energy_held_$cell = (energy_low_$cell + energy_high_$cell) / 2
+    let pin_held_$cell = (pin_low_$cell + pin_high_$cell) / 2
+    foreach state low high held toggle
+      let {$cell}_supply_{$state}_fj = energy_{$state}_$cell
+      let {$cell}_pin_{$state}_fj = pin_{$state}_$cell
+      let {$cell}_total_{$state}_fj = energy_{$state}_$cell + pin_{$state}_$cell
+    end
+    let {$cell}_rise_ps = rise_$cell * 1e12
+    let {$cell}_fall_ps = fall_$cell * 1e12
+  end
+  print ours_supply_low_fj ours_supply_high_fj ours_supply_held_fj ours_supply_toggle_fj
+  print ours_pin_low_fj ours_pin_high_fj ours_pin_held_fj ours_pin_toggle_fj
+  print ours_total_low_fj ours_total_high_fj ours_total_held_fj ours_total_toggle_fj
+  print kit_supply_low_fj kit_supply_high_fj kit_supply_held_fj kit_supply_toggle_fj
+  print kit_pin_low_fj kit_pin_high_fj kit_pin_held_fj kit_pin_toggle_fj
+  print kit_total_low_fj kit_total_high_fj kit_total_held_fj kit_total_toggle_fj
   print ours_rise_ps ours_fall_ps kit_rise_ps kit_fall_ps
 end
 

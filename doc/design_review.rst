@@ -332,8 +332,11 @@ layout, views, block and study.
    * - F2
      - Clock energy with D held differs about 400 times between D low and high.
      - low
-     - The comparison lists both and their mean.
-     - compare bench in ``make study``
+     - The comparison lists supply, clock pin and total energy for D low, D
+       high, their mean and D toggling. By the total, D low and D high differ
+       3.2 times (15.5 and 4.88 fJ at tt).
+     - compare-figures-7, compare-cross-1 to 5; compare bench in
+       ``make study``
    * - F3
      - Paired columns widened n1 over a contact in the other row.
      - high
@@ -490,3 +493,114 @@ followed as a new user, and the flow fed bad inputs.
      - The patch follows the new painter, and a test applies every planted
        fault's patch to the tree.
      - faults-2 and faults-3 of each patch; faults in CI
+
+Honest figures in the views
+===========================
+
+An independent measurement of tspc_mdff and inv_1 against sg13g2_dfrbp_1
+and sg13g2_inv_1, on the same benches for both, found figures that were true
+as computed but misleading, and gaps in the datasheet. The figures in this
+table are from runs of ``make views`` and ``make study`` on the build of this
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 7 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The Liberty leakage of tspc_mdff was the DC operating point, which
+       leaves a dynamic node at mid-rail and a path through the cell (112 nW
+       mean at tt, more than at ss). signoff's arcs check agreed, because it
+       takes the same DC point.
+     - high
+     - A flip-flop's leakage is read in each held state, in the first
+       doubling window from which the power no longer falls (794 pW mean at
+       tt, 1088 pW at ss). signoff's leakage comparison is taken out with
+       ``[models] differs`` and its reason. bench/cells.sp simulates every
+       state again, its rows bound the mean and the worst, and ``make views``
+       holds the Liberty within 0.74 to 1.35 of it.
+     - char-held-1.1 to 2.4, cells-1.1 to 4.4; cells rows and views in CI
+   * - H2
+     - The held state CLK&!D&Q of tspc_mdff, which a divider enters after
+       every rising Q, draws 5.6 nW at tt, 30 to 70 times the other states:
+       y2 shares its charge with n1 and sits near 0.99 V, which leaves MP2
+       partly on against qb held low.
+     - low
+     - None. It is the topology's own current, read as it is and not
+       averaged away; the datasheet lists every state.
+     - tspc_mdff_leakage_worst row in CI
+   * - H3
+     - The comparison's clock energy left out the charge drawn through CLK,
+       the whole clock load of tspc_mdff (ratios 0.41, 0.001 and 0.30 for D
+       low, high and toggling at tt, 0.58, 0.18 and 0.38 with the pin).
+     - high
+     - Supply, pin and their sum for each state of D and both cells, the sum
+       as the headline. Every pin figure is held within 0.7 to 1.4 of C V2
+       of the extracted clock load.
+     - compare-figures-1 to 7, compare-cross-1 to 5; compare bench in
+       ``make study``
+   * - H4
+     - The CLK internal power had no ``when``: it matched D low and
+       overstated D high by about 8 fJ. A ``when`` on D alone understates a
+       falling edge with D = 1 and Q = 0, every falling edge of a divider, by
+       5 fJ.
+     - medium
+     - One internal_power group for each state of D and Q, with the rising
+       edge that changes Q counted in Q's arc, as the kit's Liberty does.
+     - char-dff tests, liberty-dff tests; arcs in CI
+   * - H5
+     - The energies of a flip-flop took the leakage from the supply just
+       before an edge, still carrying the tail of the last D edge (up to
+       347 nA at ss), which took about 0.3 fJ too much out of each.
+     - medium
+     - The mean held-state leakage is taken out instead.
+     - char-dff-1.1 to 1.4; arcs in CI
+   * - H6
+     - Our setup and hold keep clock-to-Q within 10 % of its relaxed value,
+       while the kit's Liberty setup follows the captured value, so the
+       datasheet set unlike figures side by side.
+     - medium
+     - bench/constraints.sp gives both cells by both criteria, and the
+       datasheet states each. Ours agree with our Liberty within 2 ps and the
+       kit's setup with its own within 10 ps. The kit's hold lies between
+       the two criteria (tt, D rising: -58.1 ps against -84.8 and -16.8 ps)
+       and is printed as a listed miss.
+     - constraints-figures, -liberty and -check tests; views in CI; pending
+       row rocsyn-study:constraints:kit_hold
+   * - H7
+     - The datasheet gave 5000 ps for the largest CLK transition, the ceiling
+       of the characteriser's search, and the Liberty 500 ps.
+     - low
+     - The datasheet gives the Liberty's 500 ps, the last slew of the tables,
+       and its note gives both figures.
+     - datasheet-transition-1 to 5
+   * - H8
+     - The datasheet lacked physical data, the largest load, an
+       instantiation, the start state and use in OpenROAD, and the README
+       gave the tap pitch as 30 um in one place and 15 um in another.
+     - medium
+     - Sections for each, read from the LEF and the results. The taps of an
+       inner row are 29.76 um apart and those of the bottom and top rows
+       14.4 um (block/taps.tcl), so the widest cell is 28.80 um, not
+       29.04 um.
+     - datasheet-lef, -load, -instance and -openroad tests; synth-6.1 to 6.4
+   * - H9
+     - No cell had stated limits on the figures a user chooses it by. inv_1
+       with its PMOS halved or its NMOS doubled passed drc, lvs, logic, arcs
+       and the toggle row once its views were updated.
+     - high
+     - Binding rows of bench/cells.sp for area, delay, transition, input
+       capacitance and leakage, with the limits and margins of
+       doc/sizing.md.
+     - faults inv_1_pmos_halved and inv_1_nmos_doubled in CI
+   * - H10
+     - A command that ngspice refused (``alter: too many args``) passed the
+       characteriser silently, and the source kept its old waveform.
+     - medium
+     - The session fails on a refused command.
+     - char-session-1.6

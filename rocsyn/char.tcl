@@ -8,6 +8,11 @@ namespace eval ::rocsyn::char {
     variable steps 6                  ;# bisection steps after the sweep, and of other searches
     variable step 5e-12               ;# tran print step, which is also its largest step
     variable slowest 5e-9             ;# longest clock transition tried
+    variable hold_windows 22          ;# doubling windows of a held run, the last ending 2^22 ns after the inputs stop
+    variable hold_breaks 8            ;# breakpoints a window
+    variable hold_points 50           ;# print steps of a held run, which bound its largest step
+    variable tolerance 0.02           ;# fall below the reading allowed in the windows after it
+    variable following 3              ;# windows after the reading that must not fall below it
     variable ngspice ngspice
     variable sources {char.tcl char_worker.tcl liberty.tcl}    ;# the characteriser and the logic evaluator it calls
 }
@@ -66,7 +71,10 @@ proc ::rocsyn::char::run {commands {measures 0}} {
     }
     foreach line $lines {
         if {$measures && [regexp {^\s*Error: measure } $line]} continue
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*Timestep too small*" $line]} {
+        # a command that ngspice refuses, such as an alter with too long a
+        # list, prints its own name and goes on without it
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*Timestep too small*" $line]
+                || [regexp {^\s*(alter|let|tran|meas|source):} $line]} {
             error "ngspice: $line"
         }
     }
@@ -179,9 +187,9 @@ proc ::rocsyn::char::wave {start ramps vdd} {
 # TRIAL
 # Sets the sources of the cell (the sources of the cell before it go flat),
 # runs one transient and keeps its data until discard.
-proc ::rocsyn::char::simulate {cell waves load stop} {
+proc ::rocsyn::char::simulate {cell waves load stop {step ""}} {
     variable session
-    variable step
+    if {$step eq ""} {set step $::rocsyn::char::step}
     set name [dict get $cell name]
     set commands {}
     if {[dict exists $session active] && [dict get $session active] ne $name} {
@@ -404,9 +412,9 @@ proc ::rocsyn::char::settled {value level vdd what} {
 
 # LEAKAGE
 # The DC operating point with the inputs held at a state, as the power of
-# every source (supply and inputs). A dynamic node has no state of its own at
-# DC, so a stored value that the operating point loses gives the power that
-# the cell settles to when its clock stops there.
+# every source (supply and inputs). This serves static logic only. A dynamic
+# node has no state of its own at DC, so a flip-flop is read in its held
+# states instead (held below).
 proc ::rocsyn::char::leakage {cell vdd states} {
     variable session
     set name [dict get $cell name]
@@ -437,11 +445,199 @@ proc ::rocsyn::char::leakage {cell vdd states} {
     return $lines
 }
 
+# HELD STATES
+# A flip-flop's leakage in each state of clock, data and stored output. One
+# transient stores the output with a rising clock edge, brings clock and data
+# to the state at the constraint slew and then holds every input. The power of
+# every source is averaged over doubling windows, from 2^k to 2^(k+1) ns after
+# the inputs stop, and read where it stops falling (held_reading).
+# A dynamic node holds its level for hundreds of microseconds at tt and for
+# well under one when hot and fast, so the reading window is found in the run
+# and no fixed settling time is used.
+proc ::rocsyn::char::held {cell vdd corner} {
+    variable slews
+    variable point
+    set name [dict get $cell name]
+    lassign [flop_pins $cell] data clock output
+    set full [ramp [lindex $slews [lindex $point 0]]]
+    set lines {}
+    foreach stored {0 1} {
+        foreach state [states [list $clock $data]] {
+            set label [when [dict merge $state [list $output $stored]]]
+            lassign [held_run $cell $vdd $state $stored $full "$name leakage in state $label at $corner"] start power
+            lappend lines [list $name/leakage/$label $power] [list $name/leakage_read/$label $start]
+        }
+    }
+    return $lines
+}
+
+# One held run. Returns the start of the reading window in seconds after the
+# inputs stop, and the power read.
+proc ::rocsyn::char::held_run {cell vdd state stored full what} {
+    variable hold_windows
+    variable hold_breaks
+    variable hold_points
+    variable loads
+    variable point
+    set name [dict get $cell name]
+    lassign [flop_pins $cell] data clock output
+
+    # store, then clock and data to the state
+    set start 0.3e-9
+    set phase 1e-9
+    set clock_ramps [list [list $start $full]]
+    if {![dict get $state $clock]} {lappend clock_ramps [list [expr {$start + $phase}] $full]}
+    set data_ramps {}
+    if {[dict get $state $data] != $stored} {lappend data_ramps [list [expr {$start + 1.5 * $phase}] $full]}
+    set still [expr {$start + 1.5 * $phase + $full}]
+    set stop [expr {$still + 2 ** $hold_windows * 1e-9}]
+
+    # Extra corners in the data source are breakpoints, and ngspice cuts its
+    # step at each one. Spaced evenly on a log scale from the storing edge,
+    # they keep the step near a hundredth of the time since that edge, so
+    # every window gets about as many points. A step bound alone would leave
+    # the early windows with none or spend millions on the late ones, and
+    # large steps just after an edge make the trapezoidal rule ring.
+    set edge [expr {$start + $full}]
+    set times {}
+    for {set k 0} {$edge + 2 ** (double($k) / $hold_breaks) * 1e-12 < $stop} {incr k} {
+        lappend times [expr {$edge + 2 ** (double($k) / $hold_breaks) * 1e-12}]
+    }
+    set waves [dict create $clock [wave 0 $clock_ramps $vdd] \
+        $data [with_breaks [wave $stored $data_ramps $vdd] [concat $times $stop]]]
+    simulate $cell $waves [lindex $loads [lindex $point 1]] $stop [format %.6g [expr {$stop / $hold_points}]]
+
+    set power "-($vdd) * i(vdd_$name)"
+    dict for {pin level} $state {
+        append power " - ([expr {$level * $vdd}]) * i(v_${name}_$pin)"
+    }
+    run [list "let held_power = $power"]
+    set q v(${name}_$output)
+    set measures {}
+    for {set k 0} {$k < $hold_windows} {incr k} {
+        set from [format %.9g [expr {$still + 2 ** $k * 1e-9}]]
+        set to [format %.9g [expr {$still + 2 ** ($k + 1) * 1e-9}]]
+        set begin [expr {$k ? $from : [format %.9g $still]}]
+        lappend measures p$k "avg held_power from=$from to=$to" \
+            l$k "min $q from=$begin to=$to" h$k "max $q from=$begin to=$to"
+    }
+    dict for {pin level} $state {
+        lappend measures in_$pin "find v(${name}_$pin) at=[format %.9g $stop]"
+    }
+    set values [measure $measures]
+    discard
+    need $values [dict keys $measures] $what
+    dict for {pin level} $state {
+        set volts [dict get $values in_$pin]
+        if {abs($volts - $level * $vdd) > 0.1 * $vdd} {
+            error "$what: input $pin is at [format %.3f $volts] V at the end of the run, not within 10 % of [expr {$level * $vdd}] V"
+        }
+    }
+    set indices [range $hold_windows]
+    lassign [held_reading \
+        [lmap k $indices {dict get $values p$k}] \
+        [lmap k $indices {dict get $values l$k}] \
+        [lmap k $indices {dict get $values h$k}] $stored $vdd $output $what] index power
+    return [list [expr {2 ** $index * 1e-9}] $power]
+}
+
+# A PWL list with a corner at each of the given times, on the same waveform
+proc ::rocsyn::char::with_breaks {points times} {
+    set corners {}
+    foreach {time level} $points {dict set corners [format %.6g $time] $level}
+    foreach time $times {
+        set key [format %.6g $time]
+        if {![dict exists $corners $key]} {dict set corners $key [format %.6g [level_at $points $time]]}
+    }
+    set result {}
+    foreach key [lsort -real [dict keys $corners]] {lappend result $key [dict get $corners $key]}
+    return $result
+}
+
+proc ::rocsyn::char::level_at {points time} {
+    set before [lrange $points 0 1]
+    foreach {at level} $points {
+        if {$at >= $time} {
+            lassign $before from start
+            if {$at == $from} {return $level}
+            return [expr {$start + ($level - $start) * ($time - $from) / ($at - $from)}]
+        }
+        set before [list $at $level]
+    }
+    return [lindex $points end]
+}
+
+# The reading from the mean power of each window and the least and greatest
+# output in each. The power of a dynamic cell seldom stays flat: it falls
+# while the currents of the last edges die away and rises again as a held node
+# droops. So the reading is the first window above zero from which none of
+# the next `following` windows falls by more than `tolerance`, and the output
+# must stay within 10 % of its rail up to the end of the last of them.
+# Returns the index of the reading window and its power.
+proc ::rocsyn::char::held_reading {powers lows highs stored vdd pin what} {
+    variable tolerance
+    variable following
+    set count [llength $powers]
+    if {[llength $lows] != $count || [llength $highs] != $count} {
+        error "$what: $count power windows, [llength $lows] least and [llength $highs] greatest levels of $pin"
+    }
+    foreach value [concat $powers $lows $highs] {
+        if {![string is double -strict $value]} {error "$what: '$value' is not a number"}
+    }
+    set rail [expr {$stored * $vdd}]
+    set distances [lmap low $lows high $highs {expr {max(abs($low - $rail), abs($high - $rail))}}]
+
+    for {set k 0} {$k + $following < $count} {incr k} {
+        set reading [lindex $powers $k]
+        if {$reading <= 0} continue
+        set falling 0
+        foreach later [lrange $powers $k+1 $k+$following] {
+            if {$later < (1 - $tolerance) * $reading} {
+                set falling 1
+                break
+            }
+        }
+        if {$falling} continue
+        left_rail [lrange $distances 0 $k+$following] $rail $vdd "$what: $pin" \
+            "before the end of the windows that confirm the reading"
+        return [list $k $reading]
+    }
+    left_rail $distances $rail $vdd "$what: $pin" "while the power still fell"
+    error "$what: the power has not stopped falling in a window with $following more after it up to [expr {2 ** $count}] ns after the inputs stop"
+}
+
+# fails at the first window where the level is more than 10 % of the supply
+# from its rail
+proc ::rocsyn::char::left_rail {distances rail vdd what when} {
+    foreach distance $distances k [range [llength $distances]] {
+        if {$distance > 0.1 * $vdd} {
+            error "$what left its rail of [format %g $rail] V by [format %.3f $distance] V ([window_text $k]) $when"
+        }
+    }
+}
+
+proc ::rocsyn::char::window_text {index} {
+    return "[expr {2 ** $index}] to [expr {2 ** ($index + 1)}] ns after the inputs stop"
+}
+
 # D FLIP-FLOPS
 # The clock-to-output tables come from one transient per slew and load, which
 # sets Q to 0, captures a 1, captures a 0 and then clocks once more with Q
-# unchanged for the clock's own energy and capacitance.
-proc ::rocsyn::char::dff {cell vdd} {
+# unchanged. The load column of `point` reads the clock's own energy as
+# well, with more edges: the rising edge where D equals Q, and the falling
+# edge in each state of D and Q.
+# The energy of a falling edge depends on whether the rising edge before it
+# switched Q, which a `when` can't express. A falling edge with D equal to Q
+# is read after a rising edge that left Q unchanged, as in a flip-flop that
+# holds. One with D unlike Q is read after a capture, as in a divider, so
+# two more captures end the run. D changes one phase after each of them,
+# where the capture's window would end, and half a phase before the falling
+# edge.
+# The leakage taken out of each energy is the mean of the held states. The
+# supply current just before an edge of these short runs still carries the
+# tail of the edge before it (up to 0.35 uA at ss), and a reading there would
+# take about 0.3 fJ too much out of each energy.
+proc ::rocsyn::char::dff {cell vdd corner} {
     variable slews
     variable loads
     variable point
@@ -450,6 +646,12 @@ proc ::rocsyn::char::dff {cell vdd} {
     set half [expr {$vdd / 2}]
     set lines {}
     set data_ramp [ramp [lindex $slews [lindex $point 0]]]
+    set states [held $cell $vdd $corner]
+    set leaks [lmap line $states {
+        if {![string match $name/leakage/* [lindex $line 0]]} continue
+        lindex $line 1
+    }]
+    set power [expr {[::tcl::mathop::+ {*}$leaks] / double([llength $leaks])}]
 
     foreach slew $slews i [range [llength $slews]] {
         foreach load $loads j [range [llength $loads]] {
@@ -457,41 +659,77 @@ proc ::rocsyn::char::dff {cell vdd} {
             set full [ramp $slew]
             set phase [settle $slew $load]
             set start 0.3e-9
-            set edges {}
-            for {set k 0} {$k < 8} {incr k} {lappend edges [expr {$start + $k * $phase}]}
-            lassign $edges - - rise1 fall1 rise2 fall2 rise3 fall3
-            set stop [expr {$start + 8 * $phase}]
+            set own [expr {$j == [lindex $point 1]}]
+            set times [expr {$own ? {0 1 2 3 4 5 6.5 7.5 8.5 9.5 11 12.5 13.5 15} : {0 1 2 3 4 5 6 7}}]
+            set edges [lmap time $times {expr {$start + $time * $phase}}]
+            if {$own} {
+                lassign $edges - - rise1 fall1 rise_high fall_high rise2 fall2 rise3 fall3 rise4 fall4 rise5 fall5
+                set stop [expr {$fall5 + $phase}]
+            } else {
+                lassign $edges - - rise1 fall1 rise2 fall2 rise3 fall3
+                set stop [expr {$fall3 + $phase}]
+            }
+            set quiet [expr {$fall3 + $phase}]
             set data_up [expr {$start + 1.5 * $phase}]
-            set data_down [expr {$start + 3.5 * $phase}]
+            set data_down [expr {$rise2 - 0.5 * $phase}]
+            set data_ramps [list $data_up $data_down]
+            if {$own} {
+                set turn_down [expr {$rise4 + $phase}]
+                set turn_up [expr {$rise5 + $phase}]
+                lappend data_ramps $quiet $turn_down $turn_up
+            }
             set waves [dict create \
                 $clock [wave 0 [lmap edge $edges {list $edge $full}] $vdd] \
-                $data [wave 0 [list [list $data_up $data_ramp] [list $data_down $data_ramp]] $vdd]]
+                $data [wave 0 [lmap time $data_ramps {list $time $data_ramp}] $vdd]]
             simulate $cell $waves $load $stop
             set q v(${name}_$output)
             set c v(${name}_$clock)
-            set values [measure [list \
+            set measures [list \
                 d1 "trig $c val=$half rise=1 td=$rise1 targ $q val=$half rise=1 td=$rise1" \
                 s1 [transition ${name}_$output rise $rise1 $vdd] \
                 d2 "trig $c val=$half rise=1 td=$rise2 targ $q val=$half fall=1 td=$rise2" \
                 s2 [transition ${name}_$output fall $rise2 $vdd] \
                 e1 "integ i(vdd_$name) from=$rise1 to=$fall1" \
                 e2 "integ i(vdd_$name) from=$rise2 to=$fall2" \
-                e3 "integ i(vdd_$name) from=$rise3 to=$fall3" \
-                e4 "integ i(vdd_$name) from=$fall3 to=$stop" \
-                leak "avg i(vdd_$name) from=[expr {$rise1 - $phase / 3}] to=$rise1" \
-                qc1 "integ i(v_${name}_$clock) from=$rise3 to=$fall3" \
-                qc2 "integ i(v_${name}_$clock) from=$fall3 to=$stop" \
                 qd1 "integ i(v_${name}_$data) from=$data_up to=$rise1" \
                 qd2 "integ i(v_${name}_$data) from=$data_down to=$rise2" \
                 v0 "find $q at=$rise1" v1 "find $q at=$fall1" \
-                v2 "find $q at=$fall2" v3 "find $q at=$stop"]]
+                v2 "find $q at=$fall2" v3 "find $q at=$quiet" v4 "find $q at=$data_down"]
+
+            # clock energy windows: D and Q, edge, from, to
+            set windows {}
+            if {$own} {
+                set windows [list \
+                    11 rise $rise_high $fall_high \
+                    11 fall $fall_high $data_down \
+                    00 rise $rise3 $fall3 \
+                    00 fall $fall3 $quiet \
+                    01 fall $fall4 $rise5 \
+                    10 fall $fall5 $stop]
+                foreach {state edge from to} $windows {
+                    lappend measures ${edge}_$state "integ i(vdd_$name) from=$from to=$to"
+                }
+                lappend measures v5 "find $q at=$turn_down" v6 "find $q at=$rise5" \
+                    v7 "find $q at=$turn_up" v8 "find $q at=$stop"
+            }
+            if {[list $i $j] eq $point} {
+                lappend measures qc1 "integ i(v_${name}_$clock) from=$rise3 to=$fall3" \
+                    qc2 "integ i(v_${name}_$clock) from=$fall3 to=$quiet"
+            }
+            set values [measure $measures]
             discard
-            need $values {d1 s1 d2 s2 e1 e2 e3 e4 leak qc1 qc2 qd1 qd2 v0 v1 v2 v3} $what
+            need $values [dict keys $measures] $what
             settled [dict get $values v0] 0 $vdd "$what, before the first capture"
             settled [dict get $values v1] 1 $vdd "$what, after capturing 1"
+            settled [dict get $values v4] 1 $vdd "$what, before $data falls"
             settled [dict get $values v2] 0 $vdd "$what, after capturing 0"
-            settled [dict get $values v3] 0 $vdd "$what, after a clock with D unchanged"
-            set power [expr {-[dict get $values leak] * $vdd}]
+            settled [dict get $values v3] 0 $vdd "$what, after a clock with $output unchanged"
+            if {$own} {
+                settled [dict get $values v5] 1 $vdd "$what, after capturing 1 again"
+                settled [dict get $values v6] 1 $vdd "$what, after $data fell with $clock high"
+                settled [dict get $values v7] 0 $vdd "$what, after capturing 0 again"
+                settled [dict get $values v8] 0 $vdd "$what, after $data rose with $clock high"
+            }
             set arc $name/$clock/$output
             lappend lines [list $arc/cell_rise/$i/$j [dict get $values d1]] \
                 [list $arc/rise_transition/$i/$j [dict get $values s1]] \
@@ -499,9 +737,9 @@ proc ::rocsyn::char::dff {cell vdd} {
                 [list $arc/fall_transition/$i/$j [dict get $values s2]] \
                 [list $arc/rise_energy/$i/$j [expr {-[dict get $values e1] * $vdd - $power * ($fall1 - $rise1) - $load * $vdd * $vdd}]] \
                 [list $arc/fall_energy/$i/$j [expr {-[dict get $values e2] * $vdd - $power * ($fall2 - $rise2)}]]
-            if {$j == [lindex $point 1]} {
-                lappend lines [list $name/$clock/energy/rise/$i [expr {-[dict get $values e3] * $vdd - $power * ($fall3 - $rise3)}]] \
-                    [list $name/$clock/energy/fall/$i [expr {-[dict get $values e4] * $vdd - $power * ($stop - $fall3)}]]
+            foreach {state edge from to} $windows {
+                lappend lines [list $name/$clock/energy/$edge/$i/$state \
+                    [expr {-[dict get $values ${edge}_$state] * $vdd - $power * ($to - $from)}]]
             }
             if {[list $i $j] eq $point} {
                 lappend lines [list $name/$clock/capacitance/rise [expr {-[dict get $values qc1] / $vdd}]] \
@@ -512,16 +750,7 @@ proc ::rocsyn::char::dff {cell vdd} {
         }
     }
 
-    set lines [concat $lines [constraints $cell $vdd]]
-
-    # leakage in every clock, data and stored state
-    set states {}
-    foreach stored {0 1} {
-        foreach state [states [list $clock $data]] {
-            lappend states [list $state [when [dict merge $state [list $output $stored]]]]
-        }
-    }
-    return [concat $lines [leakage $cell $vdd $states]]
+    return [concat $lines [constraints $cell $vdd] $states]
 }
 
 # CONSTRAINTS
@@ -768,7 +997,7 @@ proc ::rocsyn::char::corner {corner info cells folder} {
                 [list $name/area [dict get $cell area]]]
             switch -- [lindex [dict get $cell logic] 0] {
                 comb {set lines [concat $lines [comb $cell $vdd]]}
-                dff {set lines [concat $lines [dff $cell $vdd]]}
+                dff {set lines [concat $lines [dff $cell $vdd $corner]]}
                 none {}
                 default {error "$name: unknown logic '[dict get $cell logic]'"}
             }

@@ -188,10 +188,10 @@ proc ::rocsyn::liberty::table {kind template cell results prefix grid unit} {
     return [group "$kind ($template)" $body]
 }
 
-proc ::rocsyn::liberty::passive {kind template cell results prefix slews} {
+proc ::rocsyn::liberty::passive {kind template cell results prefix slews {suffix ""}} {
     set entries {}
     for {set row 0} {$row < [llength $slews]} {incr row} {
-        lappend entries [figure $cell $results $prefix/$row energy]
+        lappend entries [figure $cell $results $prefix/$row$suffix energy]
     }
     return [group "$kind ($template)" [list "index_1 ([listing $slews time]);" "values (\"[join $entries {, }]\");"]]
 }
@@ -412,12 +412,26 @@ proc ::rocsyn::liberty::dff_pins {name cell results signals grid roles} {
     foreach {edge level} {rise high fall low} {
         lappend pulse {*}[scalar ${edge}_constraint [figure $name $results $name/$clock/min_pulse_width/$level time]]
     }
+    # The clock's own energy has a group for each state of D and Q. A rising
+    # edge with D unlike Q switches Q, and its energy is already in the
+    # internal power of Q related to the clock, so its rise_power is 0 here,
+    # as in the kit's sg13g2_dfrbp_1.
     set passive {}
-    foreach edge {rise fall} {
-        lappend passive {*}[passive ${edge}_power passive_power_template_[llength $slews] $name $results $name/$clock/energy/$edge $slews]
+    set template passive_power_template_[llength $slews]
+    foreach state {00 01 10 11} {
+        lassign [split $state ""] level stored
+        set when [expr {$level ? $data : "!$data"}]&[expr {$stored ? $output : "!$output"}]
+        set body [list "when : \"$when\";"]
+        if {$level == $stored} {
+            lappend body {*}[passive rise_power $template $name $results $name/$clock/energy/rise $slews /$state]
+        } else {
+            lappend body {*}[scalar rise_power 0]
+        }
+        lappend body {*}[passive fall_power $template $name $results $name/$clock/energy/fall $slews /$state]
+        lappend passive {*}[group "internal_power ()" $body]
     }
     set clocking [list "clock : true;" \
-        {*}[input_pin $name $results $clock $grid [concat [group "timing ()" $pulse] [group "internal_power ()" $passive]] $limit]]
+        {*}[input_pin $name $results $clock $grid [concat [group "timing ()" $pulse] $passive] $limit]]
 
     lassign [arc $name $results $clock $output $grid [list \
         "related_pin : \"$clock\";" \

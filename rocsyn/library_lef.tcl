@@ -165,3 +165,106 @@ proc ::rocsyn::library_lef::check_macro {file macro site} {
         error "rocsyn::library_lef $file: MACRO $name is on SITE [join [lsearch -all -inline -not -exact $used \;]], not on $site"
     }
 }
+
+# READER
+# The site and, for each macro, its size and pins. A pin's layers are listed
+# in the order its PORT shapes first use them.
+proc ::rocsyn::library_lef::macros {path} {
+    set parsed [parse $path]
+    set site [dict get $parsed site]
+    lassign [size $path [dict get $parsed site_lines] "SITE $site"] width height
+
+    set macros {}
+    foreach macro [dict get $parsed macros] {
+        set name [dict get $macro name]
+        set lines [dict get $macro lines]
+        lassign [size $path $lines "MACRO $name"] macro_width macro_height
+        set statements [dict get $macro statements]
+        dict set macros $name [dict create class [lrange [dict get $statements CLASS] 0 end-1] \
+            site [lindex [dict get $statements SITE] 0] width $macro_width height $macro_height \
+            pins [pins $path $name $lines]]
+    }
+    return [dict create file $path site $site width $width height $height macros $macros]
+}
+
+# The SIZE statement of a site or macro, outside its pins and obstructions.
+proc ::rocsyn::library_lef::size {path lines what} {
+    set found {}
+    set depth 0
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        if {($keyword eq "PIN" && [llength $words] == 2) || $words in {PORT OBS}} {
+            incr depth
+        } elseif {$keyword eq "END"} {
+            incr depth -1
+        } elseif {!$depth && $keyword eq "SIZE"} {
+            if {[llength $found]} {error "rocsyn::library_lef $path: $what has a second SIZE"}
+            lassign $words - width by height end
+            if {[llength $words] != 5 || $by ne "BY" || $end ne ";"
+                    || ![positive $width] || ![positive $height]} {
+                error "rocsyn::library_lef $path: cannot read the size of $what from '[string trim $line]'"
+            }
+            set found [list [expr {double($width)}] [expr {double($height)}]]
+        }
+    }
+    if {![llength $found]} {error "rocsyn::library_lef $path: $what has no SIZE"}
+    return $found
+}
+
+proc ::rocsyn::library_lef::positive {text} {
+    return [expr {[regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $text] && $text > 0}]
+}
+
+# Each pin of a macro with its direction, use and layers.
+proc ::rocsyn::library_lef::pins {path macro lines} {
+    set pins {}
+    set pin ""
+    set inside ""
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        set where "rocsyn::library_lef $path: MACRO $macro"
+        if {$inside eq ""} {
+            if {$keyword eq "PIN" && [llength $words] == 2} {
+                set pin [lindex $words 1]
+                if {[dict exists $pins $pin]} {error "$where has PIN $pin twice"}
+                dict set pins $pin {direction "" use "" layers {}}
+                set inside pin
+            } elseif {$words eq "OBS"} {
+                set inside obs
+            }
+        } elseif {$inside eq "obs"} {
+            if {$keyword eq "END"} {set inside ""}
+        } elseif {$inside eq "port"} {
+            if {$keyword eq "END"} {
+                set inside pin
+            } elseif {$keyword eq "LAYER"} {
+                if {[llength $words] != 3 || [lindex $words 2] ne ";"} {
+                    error "$where: PIN $pin has a garbled layer '[string trim $line]'"
+                }
+                set layer [lindex $words 1]
+                set layers [dict get $pins $pin layers]
+                if {$layer ni $layers} {dict set pins $pin layers [linsert $layers end $layer]}
+            }
+        } elseif {$keyword eq "END"} {
+            check_pin $where $pin [dict get $pins $pin]
+            set inside ""
+        } elseif {$words eq "PORT"} {
+            set inside port
+        } elseif {$keyword in {DIRECTION USE}} {
+            set value [lindex $words 1]
+            set allowed [expr {$keyword eq "DIRECTION" ? {INPUT OUTPUT INOUT} : {SIGNAL POWER GROUND CLOCK ANALOG}}]
+            if {[llength $words] != 3 || [lindex $words 2] ne ";" || $value ni $allowed} {
+                error "$where: PIN $pin has a garbled $keyword '[string trim $line]'"
+            }
+            dict set pins $pin [string tolower $keyword] $value
+        }
+    }
+    return $pins
+}
+
+proc ::rocsyn::library_lef::check_pin {where pin fields} {
+    if {[dict get $fields direction] eq ""} {error "$where: PIN $pin has no DIRECTION"}
+    if {![llength [dict get $fields layers]]} {error "$where: PIN $pin has no LAYER in a PORT"}
+}

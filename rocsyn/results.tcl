@@ -1,3 +1,4 @@
+package require csv
 package require Tcl 8.6
 
 namespace eval ::rocsyn::results {
@@ -15,9 +16,11 @@ namespace eval ::rocsyn::results {
         {^index/(slew|load)$}
         {^\w+/area$}
         {^\w+/leakage/[^/\s]+$}
+        {^\w+/leakage_read/[^/\s]+$}
         {^\w+/\w+/capacitance/(rise|fall)$}
         {^\w+/\w+/\w+/(cell_rise|cell_fall|rise_transition|fall_transition|rise_energy|fall_energy)/(0|[1-9][0-9]*)/(0|[1-9][0-9]*)$}
-        {^\w+/\w+/energy/(rise|fall)/(0|[1-9][0-9]*)$}
+        {^\w+/\w+/energy/rise/(0|[1-9][0-9]*)/(00|11)$}
+        {^\w+/\w+/energy/fall/(0|[1-9][0-9]*)/(00|01|10|11)$}
         {^\w+/\w+/(setup_rising|hold_rising)/(rise|fall)$}
         {^\w+/\w+/min_pulse_width/(high|low)$}
         {^\w+/\w+/max_transition$}
@@ -130,4 +133,31 @@ proc ::rocsyn::results::get {results key {file ""}} {
         error "$file: no value for $key"
     }
     error "results have no value for $key"
+}
+
+# STUDY TABLES
+# The lines of a values.csv of signoff sim, each as its line number, row,
+# corner, value, unit and netlist. WHO names the reader in its messages.
+proc ::rocsyn::results::study_table {path who} {
+    set header row,where,value,unit,netlist
+    if {$path eq ""} {error "$who: no values.csv given"}
+    if {![file exists $path]} {error "$who: no $path (make study writes it)"}
+    if {![file isfile $path]} {error "$who: $path is not a file"}
+    set handle [open $path r]
+    set lines [split [string trimright [::read $handle] \n] \n]
+    close $handle
+    if {[lindex $lines 0] ne $header} {
+        error "$who: $path:1: expected the header $header, found '[lindex $lines 0]'"
+    }
+
+    set entries {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {::csv::split $line} fields] || [llength $fields] != 5} {
+            error "$who: $path:$number: expected the five fields $header, found '$line'"
+        }
+        lappend entries [list $number {*}$fields]
+    }
+    return $entries
 }

@@ -14,7 +14,7 @@ namespace eval ::rocsyn {
     variable checks {drc abutment lvs pex lef original logic arcs}    ;# of rocsyn::check
 }
 
-foreach part {rules template netlist place route char results liberty verilog library_lef datasheet supplies} {
+foreach part {rules template netlist place route char results liberty verilog library_lef compare constraints cells datasheet supplies} {
     source [file join $::rocsyn::root rocsyn $part.tcl]
 }
 unset part
@@ -434,21 +434,26 @@ proc ::rocsyn::views {args} {
         lappend views $view
 
         # The study tables are named from the root, as the datasheet prints
-        # them. The comparison takes tspc_mdff's area from the library LEF
-        # just written, not from the committed one, which may be a build behind.
+        # them. The comparison takes tspc_mdff's area, and the datasheet every
+        # cell's size and pins, from the library LEF just written, not from the
+        # committed one, which may be a build behind.
         set view [file join doc datasheet.md]
         set path [file normalize [file join $scratch $view]]
         set library_lef [file normalize [file join $scratch lef rocsyn_dense.lef]]
         set here [pwd]
         cd $root
         set saved $compare::lefs
+        set saved_lef $datasheet::lef
         try {
             set compare::lefs [compare::lef_files $library_lef]
+            set datasheet::lef $library_lef
             datasheet::write $path $cells $results -counter [file join $relative study ripple16 spec values.csv] \
                 -toggle [file join $relative study toggle_search spec values.csv] \
-                -compare [file join $relative study compare spec values.csv]
+                -compare [file join $relative study compare spec values.csv] \
+                -constraints [file join $relative study constraints spec values.csv]
         } finally {
             set compare::lefs $saved
+            set datasheet::lef $saved_lef
             cd $here
         }
         lappend views $view
@@ -586,9 +591,15 @@ proc ::rocsyn::characterise {cells corners out} {
     if {[llength $failures]} {error "rocsyn::views: characterisation failed\n  [join $failures "\n  "]"}
 }
 
-# The widest cell that still fits between two taps of a row.
+# The widest cell that still fits between two taps of an inner row. OpenROAD
+# rounds the tap pitch down to whole sites (30 um gives 29.76 um).
+proc ::rocsyn::tap_spacing {} {
+    set site [nm [tpl site_width]]
+    return [expr {[nm [tpl tap_pitch]] / $site * $site}]
+}
+
 proc ::rocsyn::widest_cell {} {
-    return [expr {[nm [tpl tap_pitch]] - [geom tap_width]}]
+    return [expr {[tap_spacing] - [geom tap_width]}]
 }
 
 proc ::rocsyn::check_fit {placement cell drive} {
@@ -612,7 +623,7 @@ proc ::rocsyn::check_fit {placement cell drive} {
         if {$most eq "" || [dict get $counts $device] > [dict get $counts $most]} {set most $device}
     }
     set advice [expr {$drive > 1 ? "Use a lower drive." : "Narrow the device."}]
-    error "rocsyn::synth $cell: at drive $drive the densest placement is [um $width] um wide, more than the [um $widest] um that fit between two taps (tap pitch [tpl tap_pitch] um less the tap's [um [geom tap_width]] um). Device $most ([um [dict get $widths $most]] um) folds into [dict get $counts $most] fingers. $advice"
+    error "rocsyn::synth $cell: at drive $drive the densest placement is [um $width] um wide, more than the [um $widest] um that fit between two taps (tap pitch [tpl tap_pitch] um on the [tpl site_width] um site grid, [um [tap_spacing]] um, less the tap's [um [geom tap_width]] um). Device $most ([um [dict get $widths $most]] um) folds into [dict get $counts $most] fingers. $advice"
 }
 
 # The densest placements are routed first; when none of them routes, the

@@ -160,6 +160,86 @@ test char-logic-1.2 {Liberty when strings of states} -body {
     lmap state [rocsyn::char::states {CLK D}] {rocsyn::char::when $state}
 } -result {!CLK&!D !CLK&D CLK&!D CLK&D}
 
+# HELD-STATE READING
+# Ten windows of mean power, with the output at 0 V throughout unless a test
+# says otherwise; the tolerance is 2 % and three windows confirm a reading.
+proc reading {powers args} {
+    set count [llength $powers]
+    set options [dict merge [list -lows [lrepeat $count 0] -highs [lrepeat $count 0] -stored 0 -vdd 1.2] $args]
+    return [rocsyn::char::held_reading $powers [dict get $options -lows] [dict get $options -highs] \
+        [dict get $options -stored] [dict get $options -vdd] Q "tspc_mdff leakage in state CLK&!D&!Q at tt"]
+}
+
+test char-held-1.1 {the tolerance and the count of confirming windows} -body {
+    list $rocsyn::char::tolerance $rocsyn::char::following
+} -result {0.02 3}
+
+test char-held-1.2 {a settled power after the edge currents is read at its first window} -body {
+    reading {8e-10 4e-10 2e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10}
+} -result {3 1e-10}
+
+test char-held-1.3 {a power that still falls at the first windows is read where it stops falling} -body {
+    reading {5e-10 3e-10 2e-10 1.5e-10 1.2e-10 1.1e-10 1.09e-10 1.08e-10 1.08e-10 1.08e-10}
+} -result {5 1.1e-10}
+
+test char-held-1.4 {a power that rises again as a held node droops is read before the rise} -body {
+    reading {4e-10 2e-10 1e-10 1.01e-10 1.5e-10 3e-10 6e-10 1.2e-9 2.4e-9 4.8e-9}
+} -result {2 1e-10}
+
+test char-held-1.5 {a power that never stops falling fails} -body {
+    reading {8e-10 4e-10 2e-10 1e-10 5e-11 2.5e-11 1.25e-11 6.25e-12 3.1e-12 1.6e-12}
+} -returnCodes error -result {tspc_mdff leakage in state CLK&!D&!Q at tt: the power has not stopped falling in a window with 3 more after it up to 1024 ns after the inputs stop}
+
+test char-held-1.6 {a power that stops falling only in the last three windows fails} -body {
+    reading {8e-10 4e-10 2e-10 1e-10 5e-11 2.5e-11 1.25e-11 1e-11 1e-11 1e-11}
+} -returnCodes error -match glob -result {*: the power has not stopped falling in a window with 3 more after it*}
+
+test char-held-1.7 {a fall just inside the tolerance keeps the reading, one just past it moves the reading on} -body {
+    list [reading {1e-10 1e-10 0.9801e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10}] \
+        [reading {1e-10 1e-10 0.9799e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10}]
+} -result {{0 1e-10} {2 0.9799e-10}}
+
+test char-held-1.8 {of two flat stretches the first is read, whichever is lower} -body {
+    list [reading {1e-10 1e-10 1e-10 1e-10 1e-10 2e-10 2e-10 2e-10 2e-10 2e-10}] \
+        [reading {2e-10 2e-10 2e-10 2e-10 2e-10 1e-10 1e-10 1e-10 1e-10 1e-10}]
+} -result {{0 1e-10} {0 2e-10}}
+
+test char-held-1.9 {a window at or below zero is never read} -body {
+    list [reading {-1e-10 0 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10}] \
+        [catch {reading {-1e-10 0 -1e-10 0 -1e-10 0 -1e-10 0 -1e-10 0}}]
+} -result {{2 1e-10} 1}
+
+test char-held-1.10 {a stored 1 just inside and just past 10 % of the supply at the last confirming window} -body {
+    set lows {1.08 1.08 1.08 1.08 0.5 0 0 0 0 0}
+    set highs [lrepeat 10 1.08]
+    set powers {1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10}
+    set inside [reading $powers -stored 1 -vdd 1.08 -lows [lreplace $lows 3 3 0.9721] -highs $highs]
+    catch {reading $powers -stored 1 -vdd 1.08 -lows [lreplace $lows 3 3 0.9719] -highs $highs} past
+    list $inside $past
+} -result {{0 1e-10} {tspc_mdff leakage in state CLK&!D&!Q at tt: Q left its rail of 1.08 V by 0.108 V (8 to 16 ns after the inputs stop) before the end of the windows that confirm the reading}}
+
+test char-held-1.11 {a stored 0 that overshoots either rail by more than 10 % fails} -body {
+    set powers {1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10 1e-10}
+    set zeros [lrepeat 10 0]
+    list [catch {reading $powers -highs [lreplace $zeros 1 1 0.1201]}] [catch {reading $powers -lows [lreplace $zeros 2 2 -0.1201]}] \
+        [reading $powers -highs [lreplace $zeros 1 1 0.1199] -lows [lreplace $zeros 2 2 -0.1199]]
+} -result {1 1 {0 1e-10}}
+
+test char-held-1.12 {the output leaving its rail while the power still falls fails} -body {
+    reading {8e-10 4e-10 2e-10 1e-10 5e-11 2.5e-11 1.25e-11 6.25e-12 3.1e-12 1.6e-12} -highs {0 0 0 0 0 0.6 1.2 1.2 1.2 1.2}
+} -returnCodes error -result {tspc_mdff leakage in state CLK&!D&!Q at tt: Q left its rail of 0 V by 0.600 V (32 to 64 ns after the inputs stop) while the power still fell}
+
+test char-held-1.13 {a garbled level and lists of unequal length fail} -body {
+    set powers {1e-10 1e-10 1e-10 1e-10 1e-10}
+    catch {reading $powers -lows {0 0 0 0 x}} garbled
+    catch {reading $powers -highs {0 0 0 0}} short
+    list $garbled $short
+} -result {{tspc_mdff leakage in state CLK&!D&!Q at tt: 'x' is not a number} {tspc_mdff leakage in state CLK&!D&!Q at tt: 5 power windows, 5 least and 4 greatest levels of Q}}
+
+test char-held-1.14 {extra corners leave the waveform as it was} -body {
+    rocsyn::char::with_breaks {0 0 1e-9 0 1.1e-9 1.2} {0.5e-9 1e-9 1.05e-9 2e-9}
+} -result {0 0 5e-10 0 1e-09 0 1.05e-09 0.6 1.1e-09 1.2 2e-09 1.2}
+
 # CORNERS
 test char-corners-1.1 {the corners of a limits file, with comments and other tables} -body {
     rocsyn::char::corners [file join $cases corners.toml]
@@ -264,6 +344,273 @@ test char-session-1.5 {a cell without logic gets its area only} -body {
     close $handle
     lsearch -all -inline $lines tap/*
 } -result {{tap/area 2.8224}}
+
+# FLIP-FLOP AGAINST A STAND-IN
+# tspc_mdff's sequences run in the stand-in, which prints the same figures for
+# every trial, so the searches and the held runs that need a real cell are
+# replaced where a test says so.
+set flop [dict create name tspc_mdff kind row logic {dff {data D clock CLK output Q}} ports {D CLK Q VDD VSS} \
+    directions {D I CLK I Q O VDD B VSS B} area 14.4]
+
+# figures of a held run of state STATE (pin levels), with the power of
+# each window from POWERS and the output at LEVEL
+proc held_figures {state powers level} {
+    set values {}
+    foreach power $powers k [rocsyn::char::range [llength $powers]] {
+        lappend values p$k $power l$k $level h$k $level
+    }
+    dict for {pin on} $state {lappend values in_$pin [expr {$on * 1.2}]}
+    return $values
+}
+
+# runs SCRIPT with the procs named in STUBS (name, arguments, body) in place
+proc with_stubs {stubs script} {
+    set saved {}
+    foreach {name arguments body} $stubs {
+        rename $name ${name}_saved
+        proc $name $arguments $body
+        lappend saved $name
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach name $saved {
+            rename $name {}
+            rename ${name}_saved $name
+        }
+    }
+}
+
+set flat [lrepeat 22 1e-10]
+set falling [concat {8e-10 4e-10 2e-10} [lrepeat 19 1e-10]]
+
+test char-held-2.1 {a held run gives the start of its reading window and the power read} -body {
+    set result {}
+    foreach {state stored level powers} [list {CLK 0 D 0} 0 0 $falling {CLK 1 D 0} 1 1.2 $flat] {
+        with_fake [held_figures $state $powers $level] {
+            rocsyn::char::open_session [file join $work held]
+            try {
+                lappend result [rocsyn::char::held_run $flop 1.2 $state $stored 50e-12 held]
+            } finally {
+                rocsyn::char::close_session
+            }
+        }
+    }
+    set result
+} -result {{8e-9 1e-10} {1e-9 1e-10}}
+
+test char-held-2.2 {a held run whose windows ngspice leaves out, or prints garbled, fails} -body {
+    set missing [held_figures {CLK 0 D 1} $flat 0]
+    set result {}
+    foreach values [list [dict remove $missing p21] [dict replace $missing l4 0.0x]] {
+        with_fake $values {
+            rocsyn::char::open_session [file join $work held]
+            try {
+                catch {rocsyn::char::held_run $flop 1.2 {CLK 0 D 1} 0 50e-12 "tspc_mdff leakage in state !CLK&D&!Q at tt"} message
+                lappend result $message
+            } finally {
+                rocsyn::char::close_session
+            }
+        }
+    }
+    set result
+} -result {{tspc_mdff leakage in state !CLK&D&!Q at tt: ngspice produced no value for p21} {ngspice printed '0.0x' for l4}}
+
+test char-held-2.3 {an input away from its level at the end of a held run fails} -body {
+    with_fake [dict replace [held_figures {CLK 1 D 1} $flat 1.2] in_D 0.9] {
+        rocsyn::char::open_session [file join $work held]
+        try {
+            catch {rocsyn::char::held_run $flop 1.2 {CLK 1 D 1} 1 50e-12 "tspc_mdff leakage in state CLK&D&Q at tt"} message
+        } finally {
+            rocsyn::char::close_session
+        }
+    }
+    set message
+} -result {tspc_mdff leakage in state CLK&D&Q at tt: input D is at 0.900 V at the end of the run, not within 10 % of 1.2 V}
+
+test char-held-2.4 {every clock, data and stored state gets its leakage and the start of its reading, named by corner} -body {
+    with_stubs {
+        ::rocsyn::char::held_run {cell vdd state stored full what} {
+            lappend ::asked $what
+            return [list [expr {[dict get $state CLK] * 1e-6 + 1e-9}] [expr {(4 * $stored + 2 * [dict get $state CLK] + [dict get $state D] + 1) * 1e-12}]]
+        }
+    } {
+        set ::asked {}
+        set lines [rocsyn::char::held $flop 1.2 ss]
+    }
+    list [lindex $::asked 0] [lmap line $lines {format "%s %.4g" {*}$line}]
+} -result {{tspc_mdff leakage in state !CLK&!D&!Q at ss} {{tspc_mdff/leakage/!CLK&!D&!Q 1e-12} {tspc_mdff/leakage_read/!CLK&!D&!Q 1e-09} {tspc_mdff/leakage/!CLK&D&!Q 2e-12} {tspc_mdff/leakage_read/!CLK&D&!Q 1e-09} {tspc_mdff/leakage/CLK&!D&!Q 3e-12} {tspc_mdff/leakage_read/CLK&!D&!Q 1.001e-06} {tspc_mdff/leakage/CLK&D&!Q 4e-12} {tspc_mdff/leakage_read/CLK&D&!Q 1.001e-06} {tspc_mdff/leakage/!CLK&!D&Q 5e-12} {tspc_mdff/leakage_read/!CLK&!D&Q 1e-09} {tspc_mdff/leakage/!CLK&D&Q 6e-12} {tspc_mdff/leakage_read/!CLK&D&Q 1e-09} {tspc_mdff/leakage/CLK&!D&Q 7e-12} {tspc_mdff/leakage_read/CLK&!D&Q 1.001e-06} {tspc_mdff/leakage/CLK&D&Q 8e-12} {tspc_mdff/leakage_read/CLK&D&Q 1.001e-06}}}
+
+# Held states of 1 nW and 3 nW, and energies of the stand-in's figures
+set flop_held {
+    ::rocsyn::char::constraints {cell vdd} {return {}}
+    ::rocsyn::char::held {cell vdd corner} {
+        return {{tspc_mdff/leakage/!CLK&!D&!Q 1e-9} {tspc_mdff/leakage_read/!CLK&!D&!Q 1e-6}
+            {tspc_mdff/leakage/CLK&D&Q 3e-9} {tspc_mdff/leakage_read/CLK&D&Q 1e-9}}
+    }
+}
+set figures {d1 2e-11 s1 3e-11 d2 2e-11 s2 3e-11 e1 -5e-15 e2 -5e-15
+    rise_00 -1e-15 rise_11 2e-15 fall_00 -6e-15 fall_01 -5e-15 fall_10 -4e-15 fall_11 -1.5e-15
+    qc1 -2e-15 qc2 2e-15 qd1 -1e-15 qd2 1e-15 v0 0 v1 1.2 v2 0 v3 0 v4 1.2 v5 1.2 v6 1.2 v7 0 v8 0}
+
+# runs dff on the stand-in with the given figures; returns its lines or its error
+proc flop_run {values} {
+    with_stubs $::flop_held {
+        with_fake $values {
+            rocsyn::char::open_session [file join $::work flop]
+            try {
+                set code [catch {rocsyn::char::dff $::flop 1.2 tt} result]
+            } finally {
+                rocsyn::char::close_session
+            }
+        }
+    }
+    return [list $code $result]
+}
+
+test char-dff-1.1 {the clock's own energy: the rising edge where D equals Q and the falling edge in all four states of D and Q} -body {
+    lassign [flop_run $figures] code lines
+    lsort [lmap line [lsearch -all -inline -glob $lines tspc_mdff/CLK/energy/*/1/*] {format "%s %.5g" {*}$line}]
+} -result {{tspc_mdff/CLK/energy/fall/1/00 7.1982e-15} {tspc_mdff/CLK/energy/fall/1/01 5.9982e-15} {tspc_mdff/CLK/energy/fall/1/10 4.7982e-15} {tspc_mdff/CLK/energy/fall/1/11 1.7982e-15} {tspc_mdff/CLK/energy/rise/1/00 1.1982e-15} {tspc_mdff/CLK/energy/rise/1/11 -2.4018e-15}}
+
+test char-dff-1.4 {the held states close the results, after the tables} -body {
+    list [lindex $lines end-3 0] [lindex $lines end 0] [string match tspc_mdff/CLK/Q/* [lindex $lines 0 0]]
+} -result {tspc_mdff/leakage/!CLK&!D&!Q tspc_mdff/leakage_read/CLK&D&Q 1}
+
+test char-dff-1.2 {every slew has the six clock energies and no other key holds one} -body {
+    lsort [lmap line [lsearch -all -inline -glob $lines tspc_mdff/CLK/energy/*] {
+        regsub {/[0-9]+/} [lindex $line 0] /I/
+    }]
+} -result [lsort [concat {*}[lrepeat 5 {tspc_mdff/CLK/energy/fall/I/00 tspc_mdff/CLK/energy/fall/I/01
+    tspc_mdff/CLK/energy/fall/I/10 tspc_mdff/CLK/energy/fall/I/11 tspc_mdff/CLK/energy/rise/I/00 tspc_mdff/CLK/energy/rise/I/11}]]]
+
+test char-dff-1.3 {Q away from 1 before D falls in the column of the clock's own energy fails} -body {
+    lindex [flop_run [dict replace $figures v4 1.0]] 1
+} -result {tspc_mdff CLK to Q at slew 0, load 0, before D falls: the output is at 1.000 V, not within 10 % of 1.2 V, when it should have settled}
+
+test char-dff-1.5 {a clock energy that ngspice leaves out, or prints garbled, fails} -body {
+    list [flop_run [dict remove $figures fall_10]] [flop_run [dict replace $figures fall_01 -5e-15x]] \
+        [flop_run [dict remove $figures rise_11]]
+} -result {{1 {tspc_mdff CLK to Q at slew 0, load 1: ngspice produced no value for fall_10}} {1 {ngspice printed '-5e-15x' for fall_01}} {1 {tspc_mdff CLK to Q at slew 0, load 1: ngspice produced no value for rise_11}}}
+
+test char-dff-1.6 {Q that D moves while the clock is high, in either direction, fails} -body {
+    list [flop_run [dict replace $figures v6 0.3]] [flop_run [dict replace $figures v8 1.08]]
+} -result {{1 {tspc_mdff CLK to Q at slew 0, load 1, after D fell with CLK high: the output is at 0.300 V, not within 10 % of 1.2 V, when it should have settled}} {1 {tspc_mdff CLK to Q at slew 0, load 1, after D rose with CLK high: the output is at 1.080 V, not within 10 % of 0.0 V, when it should have settled}}}
+
+test char-dff-1.8 {a capture that fails in the two that end the run fails} -body {
+    list [flop_run [dict replace $figures v5 0.0]] [flop_run [dict replace $figures v7 1.2]]
+} -result {{1 {tspc_mdff CLK to Q at slew 0, load 1, after capturing 1 again: the output is at 0.000 V, not within 10 % of 1.2 V, when it should have settled}} {1 {tspc_mdff CLK to Q at slew 0, load 1, after capturing 0 again: the output is at 1.200 V, not within 10 % of 0.0 V, when it should have settled}}}
+
+# start, end and level after each ramp of a PWL list
+proc pwl_ramps {points} {
+    set result {}
+    foreach {time level} [lrange $points 0 end-2] {next after} [lrange $points 2 end] {
+        if {$after != $level} {lappend result [list $time $next [expr {$after > $level}]]}
+    }
+    return $result
+}
+
+# The windows of the clock's own energy and of the clock's charge, checked
+# against the waves of each trial: the window starts at its own clock edge,
+# holds no other clock edge and no edge of D, and starts in the state it
+# names, Q being D at the last rising edge. Where D differs from Q at a
+# falling edge, D changed while the clock was high after a rising edge that
+# switched Q, and where D equals Q, that rising edge left Q unchanged.
+proc window_faults {waves measures} {
+    set clock [pwl_ramps [dict get $waves CLK]]
+    set data [pwl_ramps [dict get $waves D]]
+    set faults {}
+    set names {}
+    dict for {name definition} $measures {
+        if {![regexp {^(rise|fall)_([01])([01])$|^qc([12])$} $name -> edge d q charge]} continue
+        if {$charge ne ""} {lassign [expr {$charge == 1 ? {rise 0 0} : {fall 0 0}}] edge d q}
+        lappend names $name
+        regexp {from=(\S+) to=(\S+)} $definition -> from to
+        # PWL times are printed to six digits, so they match to 0.1 ps
+        set inside [lmap ramp $clock {if {abs([lindex $ramp 0] - $from) > 1e-13} continue; set ramp}]
+        set others [lmap ramp $clock {
+            lassign $ramp begin end
+            if {abs($begin - $from) <= 1e-13 || $end <= $from + 1e-13 || $begin >= $to - 1e-13} continue
+            set ramp
+        }]
+        if {[llength $inside] != 1 || [lindex $inside 0 2] != ($edge eq "rise") || [llength $others]} {
+            lappend faults "$name: not its own $edge edge alone"
+        }
+        foreach ramp $data {
+            lassign $ramp begin end
+            if {$end > $from + 1e-13 && $begin < $to - 1e-13} {lappend faults "$name: an edge of D at $begin"}
+        }
+        set level [rocsyn::char::level_at [dict get $waves D] $from]
+        set stored {}
+        set before {}
+        foreach ramp $clock {
+            lassign $ramp begin end up
+            if {$up && $begin < $from - 1e-13} {
+                set before $stored
+                set stored [rocsyn::char::level_at [dict get $waves D] $begin]
+            }
+        }
+        if {$level != $d * 1.2 || $stored eq "" || $stored != $q * 1.2} {
+            lappend faults "$name: D at $level V and Q at '$stored' V"
+        }
+        if {$edge eq "fall" && ($before eq "" || ($before != $stored) != ($d != $q))} {
+            lappend faults "$name: Q went from '$before' V to $stored V at the rising edge before"
+        }
+        if {$d != $q} {
+            set last [lindex [lmap ramp $data {if {[lindex $ramp 0] >= $from} continue; lindex $ramp 0}] end]
+            if {[rocsyn::char::level_at [dict get $waves CLK] $last] != 1.2} {
+                lappend faults "$name: D changed at $last with the clock low"
+            }
+        }
+    }
+    return [list [lsort $names] $faults]
+}
+
+test char-dff-1.7 {each window of the clock's own energy and charge holds its own edge alone, in the state it names} -body {
+    set ::trials {}
+    set ::asked {}
+    with_stubs [concat $flop_held {
+        ::rocsyn::char::simulate {cell waves load stop {step ""}} {
+            lappend ::trials $waves
+            ::rocsyn::char::simulate_saved $cell $waves $load $stop $step
+        }
+        ::rocsyn::char::measure {measures} {
+            lappend ::asked $measures
+            ::rocsyn::char::measure_saved $measures
+        }
+    }] {
+        with_fake $figures {
+            rocsyn::char::open_session [file join $work flop]
+            try {
+                rocsyn::char::dff $flop 1.2 tt
+            } finally {
+                rocsyn::char::close_session
+            }
+        }
+    }
+    lmap waves $::trials measures $::asked {window_faults $waves $measures}
+} -result [concat {*}[lmap i {0 1 2 3 4} {
+    set names {fall_00 fall_01 fall_10 fall_11 rise_00 rise_11}
+    if {$i == 1} {set names {fall_00 fall_01 fall_10 fall_11 qc1 qc2 rise_00 rise_11}}
+    list {{} {}} [list $names {}] {{} {}} {{} {}} {{} {}}
+}]]
+
+test char-session-1.6 {a command that ngspice refuses fails the run} -body {
+    set ::env(FAKE_REFUSED) alter
+    try {
+        with_fake {} {
+            rocsyn::char::open_session [file join $work refused]
+            try {
+                catch {rocsyn::char::run {"alter @v_tspc_mdff_D\[pwl\] = \[ 0 0 1e-09 0 \]"}} message
+            } finally {
+                rocsyn::char::close_session
+            }
+        }
+    } finally {
+        unset ::env(FAKE_REFUSED)
+    }
+    set message
+} -result {ngspice: alter: too many args.}
 
 # WORKERS
 test char-workers-1.2 {results of an earlier run do not stand in for a worker that dies at once} -setup {

@@ -3,13 +3,17 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root rocsyn compare.tcl]
+source [file join $root rocsyn char.tcl]
 
 set cases [file join $root tests cases compare]
+set droop [file join $root tests cases droop]
+set limits [file join $root signoff rocsyn.limits.toml]
 set work [file join $root build tests compare]
 file delete -force $work
 file mkdir $work
 
-set lefs [list tspc_mdff [file join $cases ours.lef] sg13g2_dfrbp_1 [file join $cases kit.lef]]
+set lefs [list tspc_mdff [file join $cases ours.lef] inv_1 [file join $cases ours.lef] \
+    sg13g2_dfrbp_1 [file join $cases kit.lef] sg13g2_inv_1 [file join $cases kit.lef]]
 set values [file join $cases values.csv]
 
 proc case_lines {} {
@@ -41,29 +45,67 @@ proc message {path} {
 }
 
 proc row {figures corner figure} {
-    return [lmap key {tspc_mdff sg13g2_dfrbp_1 ratio} {format %.6g [dict get $figures $corner $figure $key]}]
+    set pair [dict get $figures $corner $figure]
+    return [lmap key [dict keys $pair] {format %.6g [dict get $pair $key]}]
+}
+
+proc line_of {lines name corner} {
+    return [lsearch -glob $lines $name,$corner,*]
+}
+
+# The lines of the case with the given rows set, and every held and total row
+# of the compare bench made again from its parts.
+proc rebuilt {lines settings} {
+    set table {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] name corner value
+        dict set table $name,$corner $value
+    }
+    dict for {key value} $settings {dict set table $key $value}
+    foreach key {ours kit} {
+        foreach corner {tt ss} {
+            foreach kind {supply pin} {
+                dict set table compare_${key}_${kind}_held,$corner [expr {([dict get $table compare_${key}_${kind}_low,$corner]
+                    + [dict get $table compare_${key}_${kind}_high,$corner]) / 2.0}]
+            }
+            foreach state {low high held toggle} {
+                dict set table compare_${key}_total_$state,$corner [expr {[dict get $table compare_${key}_supply_$state,$corner]
+                    + [dict get $table compare_${key}_pin_$state,$corner]}]
+            }
+        }
+    }
+    set result [lrange $lines 0 0]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        set key [join [lrange $fields 0 1] ,]
+        if {[dict exists $table $key]} {lset fields 2 [dict get $table $key]}
+        lappend result [join $fields ,]
+    }
+    return $result
 }
 
 # ROUND-NUMBER CASE
-# Areas 5 x 3 = 15 um2 and 10 x 4 = 40 um2, so the ratio is 0.375. Every
-# ratio of values.csv is exact: 5/20 = 0.25, 150/200 = 0.75, 3.5/2.5 = 1.4,
-# 240/300 = 0.8, 2.0/1.6 = 1.25, 0.25/16 = 0.015625.
+# Areas 5 x 3 = 15 um2 and 10 x 4 = 40 um2, so the ratio is 0.375, and 1 x 3
+# against 1 x 4 um2 for the inverters. Every ratio of values.csv is exact:
+# 18/25 = 0.72, 6.5/25 = 0.26, 12.25/25 = 0.49, 27.5/55 = 0.5, 150/200 = 0.75,
+# 3.5/2.5 = 1.4, 240/300 = 0.8, 2.0/1.6 = 1.25, 0.25/16 = 0.015625, 2/2.5 = 0.8,
+# 25/20 = 1.25.
 
 test compare-figures-1 {area and ratios against the hand values} -body {
     set figures [rocsyn::compare::figures $values $lefs]
-    list [row $figures tt area_um2] [row $figures tt held_fj] [row $figures tt fall_ps] [row $figures tt fmax_ghz] \
-        [row $figures ss fall_ps] [row $figures ss fmax_ghz] [row $figures ss held_high_fj]
-} -result {{15 40 0.375} {5 20 0.25} {150 200 0.75} {3.5 2.5 1.4} {240 300 0.8} {2 1.6 1.25} {0.25 16 0.015625}}
+    list [row $figures tt area_um2] [row $figures tt total_held_fj] [row $figures tt fall_ps] [row $figures tt fmax_ghz] \
+        [row $figures ss fall_ps] [row $figures ss fmax_ghz] [row $figures ss supply_high_fj]
+} -result {{15 40 0.375} {12.25 25 0.49} {150 200 0.75} {3.5 2.5 1.4} {240 300 0.8} {2 1.6 1.25} {0.25 16 0.015625}}
 
 test compare-figures-2 {every figure at both corners, in a fixed order} -body {
     set figures [rocsyn::compare::figures $values $lefs]
-    list [dict keys $figures] [dict keys [dict get $figures tt]] [dict keys [dict get $figures ss]]
-} -result {{tt ss} {area_um2 held_fj held_low_fj held_high_fj toggle_fj clock_pin_fj rise_ps fall_ps fmax_ghz} {area_um2 held_fj held_low_fj held_high_fj toggle_fj clock_pin_fj rise_ps fall_ps fmax_ghz}}
+    list [dict keys $figures] [dict keys [dict get $figures tt]] [string equal [dict keys [dict get $figures tt]] [dict keys [dict get $figures ss]]]
+} -result {{tt ss} {area_um2 supply_low_fj supply_high_fj supply_held_fj supply_toggle_fj pin_low_fj pin_high_fj pin_held_fj pin_toggle_fj total_low_fj total_high_fj total_held_fj total_toggle_fj rise_ps fall_ps fmax_ghz inv_area_um2 inv_cin_ff inv_fo4_rise_ps inv_fo4_fall_ps inv_fo4_ps} 1}
 
 test compare-figures-3 {unequal values land with their cell, in both orders} -body {
     set swapped [case_lines]
-    set first [lsearch -glob $swapped compare_ours_rise,tt,*]
-    set second [lsearch -glob $swapped compare_kit_rise,tt,*]
+    set first [line_of $swapped compare_ours_rise tt]
+    set second [line_of $swapped compare_kit_rise tt]
     set swapped [lreplace $swapped $first $first compare_ours_rise,tt,160,ps,layout]
     set swapped [lreplace $swapped $second $second compare_kit_rise,tt,120,ps,layout]
     list [row [rocsyn::compare::figures $values $lefs] tt rise_ps] \
@@ -77,61 +119,104 @@ test compare-figures-4 {lines in reverse order give the same figures} -body {
 } -result 1
 
 test compare-figures-5 {the least positive value passes, and zero or a negative value fails} -body {
-    set index [lsearch -glob [case_lines] compare_kit_fmax,ss,*]
+    set index [line_of [case_lines] compare_kit_fmax ss]
     list [row [rocsyn::compare::figures [replaced small $index compare_kit_fmax,ss,1e-9,GHz,layout] $lefs] ss fmax_ghz] \
         [message [replaced zero $index compare_kit_fmax,ss,0,GHz,layout]] \
         [message [replaced negative $index compare_kit_fmax,ss,-1.6,GHz,layout]]
-} -result {{2 1e-09 2e+09} {rocsyn::compare: zero.csv:34: compare_kit_fmax at corner ss is 0 GHz, and only a positive value is a result} {rocsyn::compare: negative.csv:34: compare_kit_fmax at corner ss is -1.6 GHz, and only a positive value is a result}}
+} -result {{2 1e-09 2e+09} {rocsyn::compare: zero.csv:62: compare_kit_fmax at corner ss is 0 GHz, and only a positive value is a result} {rocsyn::compare: negative.csv:62: compare_kit_fmax at corner ss is -1.6 GHz, and only a positive value is a result}}
+
+test compare-figures-6 {the inverters carry their own cells and areas} -body {
+    set figures [rocsyn::compare::figures $values $lefs]
+    list [dict get $figures tt inv_area_um2] [row $figures tt inv_cin_ff] [row $figures ss inv_cin_ff] \
+        [row $figures tt inv_fo4_ps] [row $figures ss inv_fo4_fall_ps]
+} -result {{inv_1 3.0 sg13g2_inv_1 4.0 ratio 0.75} {2 2.5 0.8} {1.9 2.4 0.791667} {25 20 1.25} {35 24 1.45833}}
+
+test compare-figures-7 {the clock energies with the pin, by the sum, against the hand values} -body {
+    set figures [rocsyn::compare::figures $values $lefs]
+    lmap state {low high held toggle} {row $figures ss total_${state}_fj}
+} -result {{14.4 20 0.72} {5.05 20 0.2525} {9.725 20 0.48625} {22 44 0.5}}
+
+# SUMS AND MEANS
+
+test compare-sums-1 {a total that is not supply plus pin fails, just past the tolerance, for either cell} -body {
+    set lines [case_lines]
+    set ours [line_of $lines compare_ours_total_low tt]
+    set kit [line_of $lines compare_kit_total_toggle ss]
+    list [row [rocsyn::compare::figures [replaced close $ours compare_ours_total_low,tt,18.000009,fJ,layout] $lefs] tt total_low_fj] \
+        [message [replaced ours_total $ours compare_ours_total_low,tt,18.000019,fJ,layout]] \
+        [message [replaced kit_total $kit compare_kit_total_toggle,ss,43.99995,fJ,layout]]
+} -result {{18 25 0.72} {rocsyn::compare: ours_total.csv: compare_ours_total_low at corner tt is 18.000019, but the sum of compare_ours_supply_low and compare_ours_pin_low is 18.0} {rocsyn::compare: kit_total.csv: compare_kit_total_toggle at corner ss is 43.99995, but the sum of compare_kit_supply_toggle and compare_kit_pin_toggle is 44.0}}
+
+test compare-sums-2 {a held figure that is not the mean of D low and D high fails} -body {
+    set lines [case_lines]
+    list [message [write_lines pin_held [lreplace $lines [line_of $lines compare_ours_pin_held ss] [line_of $lines compare_ours_pin_held ss] compare_ours_pin_held,ss,6.4,fJ,layout]]] \
+        [message [write_lines supply_held [lreplace $lines [line_of $lines compare_kit_supply_held tt] [line_of $lines compare_kit_supply_held tt] compare_kit_supply_held,tt,20.5,fJ,layout]]]
+} -result {{rocsyn::compare: pin_held.csv: compare_ours_pin_held at corner ss is 6.4, but the mean of compare_ours_pin_low and compare_ours_pin_high is 5.6} {rocsyn::compare: supply_held.csv: compare_kit_supply_held at corner tt is 20.5, but the mean of compare_kit_supply_low and compare_kit_supply_high is 20.0}}
+
+test compare-sums-3 {a mean FO4 delay that is not the mean of both edges fails} -body {
+    set index [line_of [case_lines] compare_inv_kit_fo4 ss]
+    message [replaced fo4 $index compare_inv_kit_fo4,ss,40,ps,layout]
+} -result {rocsyn::compare: fo4.csv: compare_inv_kit_fo4 at corner ss is 40.0, but the mean of compare_inv_kit_fo4_rise and compare_inv_kit_fo4_fall is 32.0}
 
 # MISSING AND GARBLED INPUT
 
 test compare-missing-1 {a figure missing at one corner fails, never a zero} -body {
-    set index [lsearch -glob [case_lines] compare_kit_toggle,ss,*]
-    message [replaced no_toggle $index ""]
-} -result {rocsyn::compare: no_toggle.csv has no compare_kit_toggle at corner ss}
+    list [message [replaced no_toggle [line_of [case_lines] compare_kit_supply_toggle ss] ""]] \
+        [message [replaced no_cin [line_of [case_lines] compare_inv_ours_cin tt] ""]]
+} -result {{rocsyn::compare: no_toggle.csv has no compare_kit_supply_toggle at corner ss} {rocsyn::compare: no_cin.csv has no compare_inv_ours_cin at corner tt}}
 
 test compare-missing-2 {the header alone, as signoff leaves it when the deck printed nothing, fails} -body {
     message [write_lines header [lrange [case_lines] 0 0]]
-} -result {rocsyn::compare: header.csv has no compare_ours_held at corner tt}
+} -result {rocsyn::compare: header.csv has no compare_ours_supply_low at corner tt}
 
 test compare-missing-3 {a missing file, an empty path or a folder fails} -body {
     list [message [file join $work none.csv]] [message ""] [message $work]
 } -match glob -result {{rocsyn::compare: no none.csv (make study writes it)} {rocsyn::compare: no values.csv given} {rocsyn::compare: */compare is not a file}}
 
 test compare-missing-4 {a LEF without the cell or without its file fails} -body {
-    list [catch {rocsyn::compare::figures $values [list tspc_mdff [file join $cases ours.lef] sg13g2_dfrbp_1 [file join $cases ours.lef]]} first] \
+    list [catch {rocsyn::compare::figures $values [dict replace $lefs sg13g2_dfrbp_1 [file join $cases ours.lef]]} first] \
         [string map [list $cases/ {}] $first] \
-        [catch {rocsyn::compare::figures $values [list tspc_mdff [file join $cases ours.lef]]} second] $second \
-        [catch {rocsyn::compare::figures $values [list tspc_mdff [file join $work none.lef] sg13g2_dfrbp_1 [file join $cases kit.lef]]} third] \
-        [string map [list $work/ {}] $third]
-} -result {1 {rocsyn::compare: ours.lef has no SIZE of MACRO sg13g2_dfrbp_1} 1 {rocsyn::compare: no LEF given for sg13g2_dfrbp_1} 1 {rocsyn::compare: no LEF none.lef for tspc_mdff}}
+        [catch {rocsyn::compare::figures $values [dict remove $lefs sg13g2_inv_1]} second] $second \
+        [catch {rocsyn::compare::figures $values [dict replace $lefs tspc_mdff [file join $work none.lef]]} third] \
+        [string map [list $work/ {}] $third] \
+        [catch {rocsyn::compare::figures $values [dict replace $lefs inv_1 [file join $cases kit.lef]]} fourth] \
+        [string map [list $cases/ {}] $fourth]
+} -result {1 {rocsyn::compare: ours.lef has no SIZE of MACRO sg13g2_dfrbp_1} 1 {rocsyn::compare: no LEF given for sg13g2_inv_1} 1 {rocsyn::compare: no LEF none.lef for tspc_mdff} 1 {rocsyn::compare: kit.lef has no SIZE of MACRO inv_1}}
+
+test compare-missing-5 {a table without figures is named before any LEF is read} -body {
+    set header [write_lines header_only [lrange [case_lines] 0 0]]
+    catch {rocsyn::compare::figures $header [list tspc_mdff [file join $work none.lef]]} found
+    string map [list $work/ {}] $found
+} -result {rocsyn::compare: header_only.csv has no compare_ours_supply_low at corner tt}
 
 test compare-garbled-1 {a garbled number fails with file and line} -body {
-    set index [lsearch -glob [case_lines] compare_ours_fall,tt,*]
+    set index [line_of [case_lines] compare_ours_fall tt]
     list [message [replaced letters $index compare_ours_fall,tt,15O,ps,layout]] \
         [message [replaced not_a_number $index compare_ours_fall,tt,nan,ps,layout]] \
         [message [replaced infinite $index compare_ours_fall,tt,1e999,ps,layout]]
-} -result {{rocsyn::compare: letters.csv:15: compare_ours_fall at corner tt is not a number: '15O'} {rocsyn::compare: not_a_number.csv:15: compare_ours_fall at corner tt is not a number: 'nan'} {rocsyn::compare: infinite.csv:15: compare_ours_fall at corner tt is not a number: '1e999'}}
+} -result {{rocsyn::compare: letters.csv:29: compare_ours_fall at corner tt is not a number: '15O'} {rocsyn::compare: not_a_number.csv:29: compare_ours_fall at corner tt is not a number: 'nan'} {rocsyn::compare: infinite.csv:29: compare_ours_fall at corner tt is not a number: '1e999'}}
 
 test compare-garbled-2 {a line cut short, even of another bench, fails} -body {
-    list [message [replaced short 20 compare_ours_rise,tt,120]] [message [replaced other 3 ripple16_fmax,tt]]
-} -result {{rocsyn::compare: short.csv:21: expected the five fields row,where,value,unit,netlist, found 'compare_ours_rise,tt,120'} {rocsyn::compare: other.csv:4: expected the five fields row,where,value,unit,netlist, found 'ripple16_fmax,tt'}}
+    list [message [replaced short 26 compare_ours_rise,tt,120]] [message [replaced other 3 ripple16_fmax,tt]]
+} -result {{rocsyn::compare: short.csv:27: expected the five fields row,where,value,unit,netlist, found 'compare_ours_rise,tt,120'} {rocsyn::compare: other.csv:4: expected the five fields row,where,value,unit,netlist, found 'ripple16_fmax,tt'}}
 
 test compare-garbled-3 {another unit, netlist, corner, header or a repeated row fails} -body {
-    set index [lsearch -glob [case_lines] compare_ours_rise,tt,*]
+    set index [line_of [case_lines] compare_ours_rise tt]
+    set cin [line_of [case_lines] compare_inv_kit_cin ss]
     list [message [replaced unit $index compare_ours_rise,tt,0.12,ns,layout]] \
+        [message [replaced farad $cin compare_inv_kit_cin,ss,2.4e-15,F,layout]] \
         [message [replaced schematic $index compare_ours_rise,tt,120,ps,schematic]] \
         [message [replaced fast $index compare_ours_rise,ff,120,ps,layout]] \
         [message [replaced heading 0 row,where,value,unit]] \
-        [message [write_lines twice [linsert [case_lines] 2 compare_ours_held,tt,5,fJ,layout]]]
-} -result {{rocsyn::compare: unit.csv:13: compare_ours_rise at corner tt is in 'ns', not 'ps'} {rocsyn::compare: schematic.csv:13: compare_ours_rise at corner tt comes from the schematic netlist, not the layout} {rocsyn::compare: fast.csv:13: compare_ours_rise at corner ff, which the comparison does not cover (tt and ss)} {rocsyn::compare: heading.csv:1: expected the header row,where,value,unit,netlist, found 'row,where,value,unit'} {rocsyn::compare: twice.csv:3: compare_ours_held appears twice at corner tt}}
+        [message [write_lines twice [linsert [case_lines] 2 compare_ours_supply_low,tt,10,fJ,layout]]]
+} -result {{rocsyn::compare: unit.csv:27: compare_ours_rise at corner tt is in 'ns', not 'ps'} {rocsyn::compare: farad.csv:75: compare_inv_kit_cin at corner ss is in 'F', not 'fF'} {rocsyn::compare: schematic.csv:27: compare_ours_rise at corner tt comes from the schematic netlist, not the layout} {rocsyn::compare: fast.csv:27: compare_ours_rise at corner ff, which the comparison does not cover (tt and ss)} {rocsyn::compare: heading.csv:1: expected the header row,where,value,unit,netlist, found 'row,where,value,unit'} {rocsyn::compare: twice.csv:3: compare_ours_supply_low appears twice at corner tt}}
 
 test compare-garbled-4 {a garbled LEF size fails with file and line} -body {
-    catch {rocsyn::compare::figures $values [list tspc_mdff [file join $cases ours.lef] sg13g2_dfrbp_1 [file join $cases kit_garbled.lef]]} found
+    catch {rocsyn::compare::figures $values [dict replace $lefs sg13g2_dfrbp_1 [file join $cases kit_garbled.lef]]} found
     string map [list $cases/ {}] $found
 } -result {rocsyn::compare: kit_garbled.lef:7: cannot read the size of sg13g2_dfrbp_1 from 'SIZE 10.000 BY ;'}
 
-# HAND CLOCK LOAD
+# HAND PIN LOAD
 # The round-number cards of the droop cases: Cox 10 fF/um2, overlap 0.5 fF
 # and fringe 0.1 fF per um of width on each side, no shifts. X1 (1 x 0.2 um)
 # gives 2 + 1.2 = 3.2 fF, X2 (2 x 0.1 um) 2 + 2.4 = 4.4 fF, and Cw1 and Cw2
@@ -139,9 +224,8 @@ test compare-garbled-4 {a garbled LEF size fails with file and line} -body {
 # 5 + 1.2 fF, and Cw3, 6.5 fF in all.
 
 proc load {name args} {
-    set droop [file join $::root tests cases droop]
-    return [rocsyn::compare::clock_load -netlist [file join $::cases $name.spice] -cell $name \
-        -corner_lib [file join $droop corner.lib] -section mos_tt -parm [file join $droop parm.lib] {*}$args]
+    return [rocsyn::compare::pin_load -netlist [file join $::cases $name.spice] -cell $name \
+        -corner_lib [file join $::droop corner.lib] -section mos_tt -parm [file join $::droop parm.lib] {*}$args]
 }
 
 test compare-load-1 {the round-number clock load against the hand value} -body {
@@ -160,10 +244,125 @@ test compare-load-3 {a diffusion on the pin, no gate on it or a pin that is no p
         [catch {load clocked -pin CK} third] $third
 } -result {1 {rocsyn::compare: device X1 has its source on CLK} 1 {rocsyn::compare: no gate on CLK} 1 {rocsyn::compare: CK is not a port of clocked}}
 
-test compare-lef-1 {tspc_mdff's area is read from the LEF named, by default the committed library LEF} -body {
-    set named [rocsyn::compare::lef_files build/lef/tspc_mdff.lef]
+test compare-lef-1 {our areas are read from the LEF named, by default the committed library LEF, or one LEF a cell} -body {
+    set named [rocsyn::compare::lef_files build/lef/{cell}.lef]
     set default [rocsyn::compare::lef_files]
-    list [dict get $named tspc_mdff] [dict get $default tspc_mdff] [string match *sg13g2_stdcell.lef [dict get $named sg13g2_dfrbp_1]]
-} -result {build/lef/tspc_mdff.lef lef/rocsyn_dense.lef 1}
+    list [dict get $named tspc_mdff] [dict get $named inv_1] [dict get $default tspc_mdff] [dict get $default inv_1] \
+        [string match *sg13g2_stdcell.lef [dict get $named sg13g2_dfrbp_1]] [string match *sg13g2_stdcell.lef [dict get $named sg13g2_inv_1]]
+} -result {build/lef/tspc_mdff.lef build/lef/inv_1.lef lef/rocsyn_dense.lef lef/rocsyn_dense.lef 1 1}
+
+# DEVICE WIDTHS
+
+test compare-widths-1 {the widths of both inverters from the netlist beside the values.csv} -body {
+    rocsyn::compare::inverter_widths $values
+} -result {inv_1 {pmos 2.5e-7 nmos 5e-7} sg13g2_inv_1 {pmos 5e-7 nmos 7.5e-7}}
+
+test compare-widths-2 {copies add up, and a cell without a PMOS or with another device fails} -body {
+    set path [file join $work widths.spice]
+    set handle [open $path w]
+    puts $handle ".subckt twice A Y VDD VSS\nX1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=2\nX2 Y A VDD VDD sg13_lv_pmos w=0.7u l=0.13u\n.ends twice"
+    puts $handle ".subckt lonely A Y VDD VSS\nX1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends lonely"
+    puts $handle ".subckt other A Y VDD VSS\nX1 Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u\n.ends other"
+    close $handle
+    list [rocsyn::compare::widths $path twice] [catch {rocsyn::compare::widths $path lonely} first] \
+        [string map [list $work/ {}] $first] [catch {rocsyn::compare::widths $path other} second] $second
+} -result {{pmos 7e-7 nmos 1e-6} 1 {rocsyn::compare: lonely has no PMOS on A in widths.spice} 1 {rocsyn::compare: device X1 of other uses sg13_hv_nmos, not sg13_lv_pmos or sg13_lv_nmos}}
+
+test compare-widths-3 {no netlist of the inverter bench fails} -body {
+    set lone [file join $work lone values.csv]
+    file mkdir [file dirname $lone]
+    file copy -force $values $lone
+    catch {rocsyn::compare::inverter_widths $lone} found
+    string map [list $work/ {}] $found
+} -result {netlist lone/compare_inv/tt/cells.spice cannot be read}
+
+# CROSS-CHECKS
+# The round cells of compare/CORNER/cells.spice give 5 fF on the CLK of
+# tspc_mdff and 4 fF on that of sg13g2_dfrbp_1, so C V^2 is 7.2 and 5.76 fJ
+# at 1.2 V and 5.832 and 4.6656 fJ at 1.08 V. The inverters of
+# compare_inv/tt/cells.spice have 2 and 2.5 fF on A.
+
+# A copy of the case folder with the given rows set and the sums made again.
+proc checked_folder {name settings} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {compare compare_inv} {file copy [file join $::cases $part] $folder}
+    set handle [open [file join $folder values.csv] w]
+    puts $handle [join [rebuilt [case_lines] $settings] \n]
+    close $handle
+    return $folder
+}
+
+proc cross {folder args} {
+    set code [catch {rocsyn::compare::cross_check $folder [file join $::droop corner.lib] -lefs $::lefs \
+        -parm [file join $::droop parm.lib] -limits $::limits {*}$args} found]
+    return [list $code [string map [list $::work/ {}] $found]]
+}
+
+proc input {folder args} {
+    set code [catch {rocsyn::compare::input_check $folder [file join $::droop corner.lib] -lefs $::lefs \
+        -parm [file join $::droop parm.lib] -limits $::limits {*}$args} found]
+    return [list $code [string map [list $::work/ {}] $found]]
+}
+
+test compare-cross-1 {every clock pin figure at both corners against C V^2 of the round clock load} -body {
+    cross [checked_folder plain {}]
+} -result {0 {{tspc_mdff at tt: wiring 1.800 fF, gates 3.200 fF, hand 7.200 fJ, D low 8.000 fJ (ratio 1.111), D high 6.000 fJ (ratio 0.833), D held 7.000 fJ (ratio 0.972), D toggling 7.500 fJ (ratio 1.042)} {sg13g2_dfrbp_1 at tt: wiring 0.800 fF, gates 3.200 fF, hand 5.760 fJ, D low 5.000 fJ (ratio 0.868), D high 5.000 fJ (ratio 0.868), D held 5.000 fJ (ratio 0.868), D toggling 5.000 fJ (ratio 0.868)} {tspc_mdff at ss: wiring 1.800 fF, gates 3.200 fF, hand 5.832 fJ, D low 6.400 fJ (ratio 1.097), D high 4.800 fJ (ratio 0.823), D held 5.600 fJ (ratio 0.960), D toggling 6.000 fJ (ratio 1.029)} {sg13g2_dfrbp_1 at ss: wiring 0.800 fF, gates 3.200 fF, hand 4.666 fJ, D low 4.000 fJ (ratio 0.857), D high 4.000 fJ (ratio 0.857), D held 4.000 fJ (ratio 0.857), D toggling 4.000 fJ (ratio 0.857)}}}
+
+test compare-cross-2 {a pin figure just inside each limit passes, and just past it fails} -body {
+    list [lindex [cross [checked_folder low_in {compare_ours_pin_high,tt 5.05}]] 0] \
+        [cross [checked_folder low_out {compare_ours_pin_high,tt 5.03}]] \
+        [lindex [cross [checked_folder high_in {compare_ours_pin_low,tt 10.07}]] 0] \
+        [cross [checked_folder high_out {compare_ours_pin_low,tt 10.09}]]
+} -result {0 {1 {rocsyn::compare: clock pin energy with D high out of 0.7 to 1.4 times the hand value: tspc_mdff at tt: wiring 1.800 fF, gates 3.200 fF, hand 7.200 fJ, D low 8.000 fJ (ratio 1.111), D high 5.030 fJ (ratio 0.699), D held 6.515 fJ (ratio 0.905), D toggling 7.500 fJ (ratio 1.042)}} 0 {1 {rocsyn::compare: clock pin energy with D low out of 0.7 to 1.4 times the hand value: tspc_mdff at tt: wiring 1.800 fF, gates 3.200 fF, hand 7.200 fJ, D low 10.090 fJ (ratio 1.401), D high 6.000 fJ (ratio 0.833), D held 8.045 fJ (ratio 1.117), D toggling 7.500 fJ (ratio 1.042)}}}
+
+test compare-cross-3 {a fault of either cell, at either corner, in either state, is the one named} -body {
+    list [cross [checked_folder kit_ss {compare_kit_pin_toggle,ss 2}]] \
+        [cross [checked_folder ours_ss {compare_ours_pin_toggle,ss 12}]] \
+        [cross [checked_folder kit_tt {compare_kit_pin_low,tt 12 compare_kit_pin_high,tt 12}]]
+} -result {{1 {rocsyn::compare: clock pin energy with D toggling out of 0.7 to 1.4 times the hand value: sg13g2_dfrbp_1 at ss: wiring 0.800 fF, gates 3.200 fF, hand 4.666 fJ, D low 4.000 fJ (ratio 0.857), D high 4.000 fJ (ratio 0.857), D held 4.000 fJ (ratio 0.857), D toggling 2.000 fJ (ratio 0.429)}} {1 {rocsyn::compare: clock pin energy with D toggling out of 0.7 to 1.4 times the hand value: tspc_mdff at ss: wiring 1.800 fF, gates 3.200 fF, hand 5.832 fJ, D low 6.400 fJ (ratio 1.097), D high 4.800 fJ (ratio 0.823), D held 5.600 fJ (ratio 0.960), D toggling 12.000 fJ (ratio 2.058)}} {1 {rocsyn::compare: clock pin energy with D low and D high and D held out of 0.7 to 1.4 times the hand value: sg13g2_dfrbp_1 at tt: wiring 0.800 fF, gates 3.200 fF, hand 5.760 fJ, D low 12.000 fJ (ratio 2.083), D high 12.000 fJ (ratio 2.083), D held 12.000 fJ (ratio 2.083), D toggling 5.000 fJ (ratio 0.868)}}}
+
+test compare-cross-4 {each corner reads its own netlist, and a missing or garbled netlist fails} -body {
+    set folder [checked_folder no_ss {}]
+    file delete [file join $folder compare ss cells.spice]
+    set garbled [checked_folder garbled {}]
+    set handle [open [file join $garbled compare tt cells.spice] a]
+    puts $handle ".subckt tspc_mdff D CLK Q VDD VSS\nCw9 CLK VSS 1x\n.ends tspc_mdff"
+    close $handle
+    list [cross $folder] [cross $garbled]
+} -match glob -result {{1 {netlist no_ss/compare/ss/cells.spice cannot be read}} {1 {garbled/compare/tt/cells.spice line 18: capacitor Cw9: "1x" is not a number}}}
+
+test compare-cross-5 {a garbled table, a corner missing from the limits or an unknown option fails} -body {
+    set folder [checked_folder table {}]
+    set handle [open [file join $folder values.csv] a]
+    puts $handle compare_ours_pin_low,tt
+    close $handle
+    set typical [file join $work typical.toml]
+    set handle [open $typical w]
+    puts $handle "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25"
+    close $handle
+    list [cross $folder] [cross [checked_folder typical {}] -limits $typical] [cross [checked_folder option {}] -corner tt]
+} -match glob -result {{1 {rocsyn::compare: table/values.csv:79: expected the five fields row,where,value,unit,netlist, found 'compare_ours_pin_low,tt'}} {1 {rocsyn::compare: typical.toml has no corner ss}} {1 {rocsyn::compare: expected ?-lefs dict? ?-parm file? ?-limits file?, got '-lefs * -corner tt'}}}
+
+test compare-input-1 {the input capacitance of both inverters against the round gate and wiring load} -body {
+    input [checked_folder plain {}]
+} -result {0 {{inv_1 at tt: wiring 0.100 fF, gates 1.900 fF, hand 2.000 fF, simulated 2.000 fF, ratio 1.000} {sg13g2_inv_1 at tt: wiring 0.000 fF, gates 2.500 fF, hand 2.500 fF, simulated 2.500 fF, ratio 1.000}}}
+
+test compare-input-2 {an input capacitance just inside each limit passes, and just past it fails} -body {
+    lmap value {1.61 1.59 2.49 2.51} {
+        lindex [input [checked_folder band [list compare_inv_ours_cin,tt $value]]] 0
+    }
+} -result {0 1 0 1}
+
+test compare-input-3 {a fault of either inverter is the one named, in both orders} -body {
+    list [input [checked_folder ours {compare_inv_ours_cin,tt 4}]] [input [checked_folder kit {compare_inv_kit_cin,tt 1.25}]]
+} -result {{1 {rocsyn::compare: input capacitance out of 0.8 to 1.25 times the hand value: inv_1 at tt: wiring 0.100 fF, gates 1.900 fF, hand 2.000 fF, simulated 4.000 fF, ratio 2.000}} {1 {rocsyn::compare: input capacitance out of 0.8 to 1.25 times the hand value: sg13g2_inv_1 at tt: wiring 0.000 fF, gates 2.500 fF, hand 2.500 fF, simulated 1.250 fF, ratio 0.500}}}
+
+test compare-input-4 {a charge taken in the other edge's window, so negative, or a missing netlist fails} -body {
+    set folder [checked_folder no_inv {}]
+    file delete -force [file join $folder compare_inv]
+    list [input [checked_folder swapped {compare_inv_kit_cin,tt -2.5}]] [input $folder]
+} -result {{1 {rocsyn::compare: swapped/values.csv:71: compare_inv_kit_cin at corner tt is -2.5 fF, and only a positive value is a result}} {1 {netlist no_inv/compare_inv/tt/cells.spice cannot be read}}}
 
 cleanupTests

@@ -32,6 +32,22 @@ test results-read-3 {a second source of the file leaves the reader working} -bod
     dict get [rocsyn::results::read [case tspc_mdff.txt]] tspc_mdff/D/hold_rising/rise
 } -result -5e-12
 
+# CLOCK ENERGIES
+
+test results-energy-1 {the clock energies by slew and the state of D and Q: rising where D equals Q, falling in all four} -body {
+    set dff [rocsyn::results::read [case tspc_mdff.txt]]
+    list [lmap state {00 11} {dict get $dff tspc_mdff/CLK/energy/rise/1/$state}] \
+        [lmap state {00 01 10 11} {dict get $dff tspc_mdff/CLK/energy/fall/1/$state}] \
+        [llength [dict keys $dff tspc_mdff/CLK/energy/*]]
+} -result {{2.2e-15 -1.75e-15} {7.7e-15 7.4e-15 6.8e-15 1.85e-15} 18}
+
+test results-energy-2 {earlier forms, a rising energy where the edge switches Q, and a garbled or long state are refused} -body {
+    lmap file {energy_by_slew.txt energy_by_level.txt energy_rise_switching.txt energy_garbled_state.txt energy_long_state.txt} {
+        catch {rocsyn::results::read [case $file]} message
+        string range $message [string length [case $file]] end
+    }
+} -result {{:3: unknown key tspc_mdff/CLK/energy/rise/1} {:3: unknown key tspc_mdff/CLK/energy/fall/1/0} {:4: unknown key tspc_mdff/CLK/energy/rise/1/01} {:4: unknown key tspc_mdff/CLK/energy/fall/1/12} {:3: unknown key tspc_mdff/CLK/energy/fall/1/100}}
+
 # REPEATED KEYS
 
 test results-worst-1 {the greatest of repeated values, rising in the file} -body {

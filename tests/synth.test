@@ -235,7 +235,7 @@ test synth-3.14 {a device too wide for any fold between two taps is named with i
 } -body {
     catch {rocsyn::synth wide_device -library $manifest -out $out} message
     list $message [file exists $out]
-} -match glob -result {{*at drive 1 the densest placement is 35.04 um wide, more than the 29.04 um*Device MN (45 um) folds into 67 fingers. Narrow the device.} 0}
+} -match glob -result {{*at drive 1 the densest placement is 35.04 um wide, more than the 28.8 um*Device MN (45 um) folds into 67 fingers. Narrow the device.} 0}
 
 test synth-3.15 {the manifest gives the schematic and drive when the options do not} -setup {
     set out [fresh defaults]
@@ -367,13 +367,13 @@ test synth-5.4 {a foreign model leaves every earlier file as it was and names th
 } -result {1 1 {}}
 
 # DRIVE THAT FITS BETWEEN TAPS
-# The test inverter (2.0 um over 0.5 um) is 28.80 um wide at drive 28 and
-# 29.76 um at drive 29, on either side of the 29.04 um between two taps.
+# The test inverter (2.0 um over 0.5 um) is 28.80 um wide at drive 28, just
+# at the 28.80 um between two taps, and 29.76 um at drive 29.
 set inverter [rocsyn::netlist::read [file join $cases route two_over_one.spice]]
 
-test synth-6.1 {the widest cell is the tap pitch less the tap} -body {
-    list [rocsyn::widest_cell] [rocsyn::geom tap_width]
-} -result {29040 960}
+test synth-6.1 {the widest cell is the tap pitch on the site grid less the tap} -body {
+    list [rocsyn::tap_spacing] [rocsyn::widest_cell] [rocsyn::geom tap_width]
+} -result {29760 28800 960}
 
 test synth-6.2 {a drive whose densest placement fits passes} -body {
     lassign [rocsyn::scale_drive $inverter 28] scaled
@@ -386,7 +386,7 @@ test synth-6.3 {one drive more is refused, naming the drive, the limit and the w
     set placement [rocsyn::place::place $scaled]
     catch {rocsyn::check_fit $placement case_two_over_one 29} message
     list [dict get $placement width] $message
-} -result {29760 {rocsyn::synth case_two_over_one: at drive 29 the densest placement is 29.76 um wide, more than the 29.04 um that fit between two taps (tap pitch 30.0 um less the tap's 0.96 um). Device MP (58 um) folds into 53 fingers. Use a lower drive.}}
+} -result {29760 {rocsyn::synth case_two_over_one: at drive 29 the densest placement is 29.76 um wide, more than the 28.8 um that fit between two taps (tap pitch 30.0 um on the 0.48 um site grid, 29.76 um, less the tap's 0.96 um). Device MP (58 um) folds into 53 fingers. Use a lower drive.}}
 
 test synth-6.4 {a synthesis at a drive that does not fit stops before routing and writes nothing} -setup {
     rocsyn::rules load
@@ -395,7 +395,7 @@ test synth-6.4 {a synthesis at a drive that does not fit stops before routing an
     set rocsyn::progress 1
 } -body {
     set failed [catch {rocsyn::synth case_two_over_one -library $manifest -drive 29 -out $out} message]
-    list $failed [string match "*at drive 29*29.04 um*" $message] [glob -nocomplain -directory $out *]
+    list $failed [string match "*at drive 29*28.8 um*" $message] [glob -nocomplain -directory $out *]
 } -cleanup {
     set rocsyn::progress 0
 } -match glob -output {*drive 29 widens MP, MN

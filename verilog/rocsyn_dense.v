@@ -23,7 +23,7 @@ module tspc_mdff (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.138249, 0.148252);
+    (posedge CLK => (Q : D)) = (0.138249, 0.148265);
     $setup(posedge D, posedge CLK, 0.0566406);
     $setup(negedge D, posedge CLK, 0.132422);
     $hold(posedge CLK, posedge D, 0.0417969);

@@ -53,7 +53,7 @@ The results are, for a cell CELL under the output folder:
 
 ### Largest drive
 
-A cell must fit between two taps of a row, so it may be at most the tap pitch (30 um) less the tap's width (0.96 um), 29.04 um wide. `synth` places the cell before it routes and refuses a drive whose densest placement is wider, naming the drive and the limit. Placed alone with the placer of this release (tclsh runs of `rocsyn::place::place`), tspc_mdff fits at drive 57 (28.80 um), and drive 58 gives 30.24 um. The router gives out long before that. In `rocsyn::synth` runs in tclsh, tspc_mdff routed at drive 1 and 2 and not at 3, 4 or 8, where every placement tried still had spacing faults or an unrouted Q after its passes. The library builds it at drive 2.
+A cell must fit between two taps of a row. OpenROAD puts the taps of an inner row 30 um apart, rounded down to whole sites (29.76 um), so a cell may be at most that less the tap's width (0.96 um), 28.80 um wide. `synth` places the cell before it routes and refuses a drive whose densest placement is wider, naming the drive and the limit. The bottom and top rows of a block get a tap every 14.4 um, which leaves 13.44 um, so a wider cell must be kept to the inner rows. Placed alone with the placer of this release (tclsh runs of `rocsyn::place::place`), tspc_mdff fits at drive 57 (28.80 um), and drive 58 gives 30.24 um. The router gives out long before that. In `rocsyn::synth` runs in tclsh, tspc_mdff routed at drive 1 and 2 and not at 3, 4 or 8, where every placement tried still had spacing faults or an unrouted Q after its passes. The library builds it at drive 2.
 
 ### Checking one cell
 
@@ -69,10 +69,10 @@ A cell must fit between two taps of a row, so it may be at most the tap pitch (3
 |---|---|
 | delay, transition | 5 x 5 tables over input slew (10 to 500 ps, 20 to 80 %) and load (1 to 50 fF), straight input ramps, 50 % delay, 20 to 80 % transition |
 | pin capacitance | charge over swing, at 30 ps and 3 fF |
-| internal energy | supply charge of each output edge, less leakage and the load's C V2 |
-| leakage | DC operating point in each input state, power of every source |
-| setup, hold, pulse width | bisection in 10 steps at 30 ps on data and clock; a trial passes when Q takes its new value with a clock-to-Q delay within 10 % of the relaxed one and stays within 10 % of its rail to the end of the phase |
-| largest clock transition | the same trial with slow rising, then slow falling clock edges, up to 5 ns; CLK max_transition is the smaller |
+| internal energy | supply charge of each output edge, less leakage and the load's C V2; a flip-flop's own clock energy in each state of D and Q, one CLK internal_power group a state, the rising edge that changes Q counted in Q's arc; the leakage taken out of a flip-flop's energies is its mean held-state leakage |
+| leakage | combinational cells: the DC operating point in each input state, power of every source. Flip-flops: each clock, data and stored state is clocked in and every input is then held; the power of every source is averaged over doubling windows (1 to 2 ns, 2 to 4 ns and so on after the inputs stop) and read in the first window from which none of the next three falls by more than 2 %, with Q within 10 % of its rail to their end; the start of that window is recorded |
+| setup, hold, pulse width | a sweep of 40 points from the passing bound and 6 bisection steps, at 30 ps on data and clock; a trial passes when Q takes its new value with a clock-to-Q delay within 10 % of the relaxed one and stays within 10 % of its rail to the end of the phase |
+| largest clock transition | the same trial with slow rising, then slow falling clock edges, up to 5 ns; CLK max_transition is the smaller of that and the last slew of the tables (500 ps), because the tables are not extrapolated |
 
 | file | contents |
 |---|---|
@@ -81,6 +81,8 @@ A cell must fit between two taps of a row, so it may be at most the tap pitch (3
 | build/verilog/rocsyn_dense.v | a module a cell, with a specify block from the tt Liberty |
 | build/lef/rocsyn_dense.lef | the DenseSite site and every macro, from Magic's LEF of each cell |
 | build/doc/datasheet.md | the datasheet, from the same results |
+
+A flip-flop's held-state power is not flat. It falls while the currents of the last edges die away, and rises again as a held node droops, so a clock stopped for much longer than the reading window (given per state in the datasheet) draws more than the Liberty says. The DC operating point is no leakage figure for such a cell, because it leaves a dynamic node half way between the rails and a path through the cell (tspc_mdff: 112 nW mean at tt). signoff's arcs check compares leakage with that DC figure, so signoff/rocsyn.toml takes leakage out of its comparison with `[models] differs`, and signoff prints that it was not compared. Our own check stands in: bench/cells.sp simulates every held state again in a deck of its own, its rows bound each cell's leakage, and `make views` holds the Liberty to it state by state.
 
 `make views` runs it for the library. The views are written into a scratch folder and moved into place only when all of them are written, so a failure leaves the last good set. `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed; it checks that every view is present before it copies any. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the CI run at commit 01de348 the views stage (extraction, characterisation of the four cells at both corners, and the views) took 115 s.
 
@@ -92,7 +94,7 @@ Each `synth` routes its candidate placements in order until one routes: the two 
 
 `make block` places and routes each block of block/ on our rows and streams its GDS. The first block, div16, is the divide-by-16 ripple counter of the glitch-free dynamic D-flip-flop paper (Section 4.1): four tspc_mdff, each with an inv_1 from Q to D, the first clocked by CLK and each next one by the Q before it.
 
-block/route.tcl is a short OpenROAD script, run as `BLOCK=div16 BUILD=build openroad -exit block/route.tcl`. It reads the kit's technology LEF with our library LEF and tt Liberty, makes DenseSite rows at 40 % utilisation with Metal2 tracks on the cells' 0.48 um grid at 0.24 um, puts a tap at both ends of every row and at most 15 um apart, and connects the 0.26 um Metal1 rails to Metal4 straps. Then it places, routes on Metal2 to Metal4 and fills the gaps with fill. It uses no resizer and no clock tree, because the library has no buffer yet. block/stream.py (KLayout) streams the GDS from the DEF and the cells' own GDS, and labels the supplies on their straps. signoff's routed check judges the block's GDS by DRC and LVS.
+block/route.tcl is a short OpenROAD script, run as `BLOCK=div16 BUILD=build openroad -exit block/route.tcl`. It reads the kit's technology LEF with our library LEF and tt Liberty, makes DenseSite rows at 40 % utilisation with Metal2 tracks on the cells' 0.48 um grid at 0.24 um, puts a tap at both ends of every row with `tapcell -distance 15`, and connects the 0.26 um Metal1 rails to Metal4 straps. Then it places, routes on Metal2 to Metal4 and fills the gaps with fill. It uses no resizer and no clock tree, because the library has no buffer yet. The distance of `tapcell` is the spacing of its checkerboard, so the taps of one row are at most 30 um apart (29.76 um on the site grid) and those of the next row lie half way between, and the bottom and top rows get a tap every 14.4 um. Every device is then within 15 um of a tap, inside the 20 um of the kit's latch-up rules LU.a and LU.b. The rows of div16 are shorter than that and hold only their end taps, so block/taps.tcl runs the same `tapcell` on eight rows 93 um wide and prints the pitches (`openroad -exit block/taps.tcl` after `make views`). block/stream.py (KLayout) streams the GDS from the DEF and the cells' own GDS, and labels the supplies on their straps. signoff's routed check judges the block's GDS by DRC and LVS.
 
 | file | contents |
 |---|---|
@@ -106,7 +108,11 @@ Wrong inputs stop the flow with a message that names them: a missing LEF, Libert
 
 `make study` runs the benches of the study with `signoff sim` on the netlists that signoff extracts, at tt and ss, and leaves their tables under build/study/. Each bench runs into build/study/BENCH.part and is moved into place only when its table passes the check of its figures, so a failed run leaves no values.csv for a later target to trust (its logs stay in BENCH.part). bench/ripple16.sp is the paper's divide-by-16 ripple counter of four tspc_mdff with inv_1 feedback. It searches the highest input frequency at which the counter divides exactly by 16 (a log bisection of eight steps between 0.25 and 8 GHz), measures the energy per input cycle there, and repeats the counter at that frequency and one step above it over twice the output periods as a cross-check. The same bench is a [[bench]] of signoff/rocsyn.toml whose rows are stretch rows, so signoff records the figures without gating on them. The datasheet takes its counter table from build/study, which is why `make views` runs the study first.
 
-bench/compare.sp compares tspc_mdff with the kit's sg13g2_dfrbp_1 on the extracted netlists of both (signoff extracts the kit cell too): area, clock energy per cycle with D held and with D toggling, clock-to-Q at 30 ps and 3 fF, and the highest toggle rate, each with the ratio ours to kit in the datasheet. `make study` cross-checks the clock pin's energy of both cells against C V2 of their extracted clock load and stops when the two differ by more than the factor 0.7 to 1.4.
+bench/compare.sp compares tspc_mdff with the kit's sg13g2_dfrbp_1 on the extracted netlists of both (signoff extracts the kit cell too): area, clock energy per cycle with D low, D high, their mean and D toggling, clock-to-Q at 30 ps and 3 fF, and the highest toggle rate, each with the ratio ours to kit in the datasheet. Each clock energy is given as the cell's supply energy, the clock pin energy (the charge that the clock source gives while the clock is high, times VDD) and their sum. The sum is the figure to compare, because tspc_mdff has no clock inverter of its own and draws its whole clock load through CLK, while the kit cell buffers its clock and pays from its own supply. bench/compare_inv.sp compares inv_1 with sg13g2_inv_1 on one bench: input capacitance and the delay at a fanout of four of its own kind. `make study` runs both decks into one table. It stops when any clock pin energy of either flip-flop, at either corner, lies outside 0.7 to 1.4 times C V2 of its extracted clock load, or when the input capacitance of either inverter at tt lies outside 0.8 to 1.25 times its gate and wiring capacitance on A.
+
+bench/constraints.sp measures setup and hold of tspc_mdff and sg13g2_dfrbp_1 on the extracted netlists of both, with the waveforms and load of the characterisation (30 ps slew on D and CLK, 3 fF on Q), for a rising and a falling D, by two criteria: the captured value (Q takes the value and keeps it to the end of the phase) and the criterion of our Liberty (the same, with clock-to-Q within 10 % of its relaxed value). Each search sweeps 20 points 50 ps apart from 0.6 ns towards -0.4 ns and bisects 7 times, which ends on the characteriser's grid. After the views, make compares our figures by the delay criterion with build/lib/rocsyn_dense_CORNER.lib within 2 ps, and the kit cell's captured-value figures with the kit's typ 1.20 V 25 C and slow 1.08 V 125 C Liberty within 10 ps. The kit's setup agrees with the captured value. Its hold lies between the two criteria (at tt, D rising, -58.1 ps in its Liberty against -84.8 ps captured and -16.8 ps by the delay criterion), so those two lines are printed as listed misses and do not stop make.
+
+bench/cells.sp gives the figures a user chooses each row cell by: delay and transition at 30 ps and 3 fF, the capacitance of each input (charge over swing), and leakage in every held state, on the extracted netlists at tt and ss. Its binding rows in signoff/rocsyn.toml carry the limits of doc/sizing.md, so a cell that gets slower, bigger or leakier fails even after its views are updated; the planted faults inv_1_pmos_halved and inv_1_nmos_doubled must fail them. A held state is clocked in and every input then stays still, and leakage is read by the characteriser's rule (below) in code of its own. After the views, make compares every leakage state, and delay, transition and pin capacitance at the same point, with the Liberty it has just written, and stops naming each figure outside 0.74 to 1.35. The bench also reads the clock energy of tspc_mdff in each state of D and Q at 30 ps and 3 fF, with the characteriser's edge history, in three instances of its own. `make views` holds each CLK internal_power group of the Liberty to it within 7 % of the larger of the Liberty's magnitude and 1 fJ, and the rise_power of a state with D unlike Q must be exactly 0. This catches a factor of 2 and every exchange of two states or edges except the falling edges with D low and Q low or high, which differ by less than 1 %. signoff's arcs check judges only the groups with D equal to Q in the seeds we ran, so this is the only simulation of the other two.
 
 doc/charge_sharing.md redoes the paper's charge-sharing analysis of y2 for our layout. Its bench, `droop`, is a command bench (bench/droop/droop.tcl) that reads Cn1 and Cy2 from the extracted netlist and the kit's PSP card and holds the hand drop within the locked 10 % of ngspice at each corner. The row `toggle_tspc_mdff` runs tspc_mdff with inv_1 feedback at 1 MHz and counts wrong output periods (none allowed), and the planted fault tests/faults/mps2_deleted.patch, which removes MPS2, must turn it from pass to fail. The searches for the lowest and highest toggle frequency and the largest clock rise and fall time are in signoff/study.toml (`make study-toggle`), outside CI, because ngspice stops some of their runs (signoff/pending says more).
 
@@ -192,9 +198,9 @@ The first release holds four cells, each drawn from its schematic by `synth` wit
 | tap | tap | well and substrate ties | 1 | 0.96 x 2.94 |
 | fill | fill | rails, well and implant | 1 | 0.48 x 2.94 |
 
-In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2, D/CLK and spacing faults are caught. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, series pairs in both rows, and a clocked-inverter latch whose stacks end in lone fingers, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
+In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. inv_1 and tspc_mdff meet the rows of bench/cells.sp on area, delay, transition, input capacitance and held-state leakage. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2, D/CLK, spacing and both inv_1 sizing faults are caught. signoff's arcs check leaves leakage out (`[models] differs`), and `make views` holds the Liberty's leakage to bench/cells.sp instead. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, series pairs in both rows, and a clocked-inverter latch whose stacks end in lone fingers, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
 
-signoff passes every check of the first release (inv_1, tspc_mdff, tap, fill and div16) and ends SIGNOFF PASS. No release is cut, because signoff/pending still lists what the specification holds beyond it: the other eight cells, the prescaler and demo, the shuttle run, the next release's corners, and the toggle searches that ngspice does not finish.
+signoff passes every check of the first release (inv_1, tspc_mdff, tap, fill and div16) and ends SIGNOFF PASS. No release is cut, because signoff/pending still lists what the specification holds beyond it: the other eight cells, the prescaler and demo, the shuttle run, the next release's corners, the toggle searches that ngspice does not finish, and the kit's hold that follows neither criterion of bench/constraints.sp.
 
 doc/datasheet.md is the datasheet of the cells.
 
