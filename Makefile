@@ -88,9 +88,10 @@ cases: $(foreach drive,$(CASE_DRIVES),$(call synth_files,$(CASES),$(BUILD)/cases
 VIEWS = lib/rocsyn_dense_tt.lib lib/rocsyn_dense_ss.lib verilog/rocsyn_dense.v lef/rocsyn_dense.lef doc/datasheet.md
 
 # After the views, the figures of the study that the Liberty also holds are
-# compared with it: each cell's figures and held-state leakage, and setup and
-# hold of tspc_mdff by the delay criterion. The kit cell's setup and hold by
-# the captured value are compared with the kit's own Liberty.
+# compared with it: each cell's figures, held-state leakage and clock
+# energies, setup and hold of tspc_mdff by the delay criterion, and the FO4
+# delay of inv_1 at tt. The kit cells' setup, hold and FO4 delay are compared
+# with the kit's own Liberty.
 views: all study
 	@$(TCL) 'puts [join [rocsyn::views -out {$(BUILD)}] "\n"]'
 	@$(TCL) 'puts [join [rocsyn::constraints::cross_check {$(BUILD)/study/constraints/spec/values.csv} \
@@ -98,6 +99,9 @@ views: all study
 	    signoff/rocsyn.limits.toml [rocsyn::manifest]] "\n"]'
 	@$(TCL) 'puts [join [rocsyn::cells::cross_check {$(BUILD)/study/cells/spec/values.csv} \
 	    {$(BUILD)/lib/rocsyn_dense_{corner}.lib} [rocsyn::manifest]] "\n"]'
+	@$(TCL) 'puts [join [rocsyn::compare::fo4_check {$(BUILD)/study/compare/spec/values.csv} \
+	    {$(BUILD)/lib/rocsyn_dense_tt.lib} {$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib} \
+	    $(COMPARE_LEFS) [rocsyn::manifest]] "\n"]'
 
 # STUDY
 # signoff sim exits 0 even when the deck prints no figure, so each table is

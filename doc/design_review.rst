@@ -544,6 +544,14 @@ release.
        of the extracted clock load.
      - compare-figures-1 to 7, compare-cross-1 to 5; compare bench in
        ``make study``
+   * - H3.1
+     - The FO4 delays of inv_1 and sg13g2_inv_1 in the comparison had no
+       second simulation.
+     - low
+     - ``make views`` holds each tt FO4 delay within 0.8 to 1.25 of an
+       estimate from the cell's own Liberty (0.97 to 1.12 in our runs). An
+       exchange of rise and fall (11 % apart) is not caught, nor is ss.
+     - compare-fo4-1 to 10; views in CI
    * - H4
      - The CLK internal power had no ``when``: it matched D low and
        overstated D high by about 8 fJ. A ``when`` on D alone understates a
@@ -552,7 +560,8 @@ release.
      - medium
      - One internal_power group for each state of D and Q, with the rising
        edge that changes Q counted in Q's arc, as the kit's Liberty does.
-     - char-dff tests, liberty-dff tests; arcs in CI
+     - char-dff-1.1 to 1.8, liberty-dff-6 to 9, results-energy-1 and 2;
+       cells-3.13 to 3.17; views in CI
    * - H5
      - The energies of a flip-flop took the leakage from the supply just
        before an edge, still carrying the tail of the last D edge (up to
@@ -604,3 +613,16 @@ release.
      - medium
      - The session fails on a refused command.
      - char-session-1.6
+   * - H11
+     - signoff's arcs check judged only the clock groups with D equal to Q
+       in the seeds run (0 to 8), so nobody simulated the two groups with D
+       unlike Q again. Its D and Q high item passed at 0.198 fJ in the
+       Liberty against 0.804 fJ in its own run, a factor of 4, where its help
+       gives 1.35.
+     - medium
+     - bench/cells.sp reads all six clock energies with the characteriser's
+       edge history, and ``make views`` holds each group within 7 % of the
+       larger of its magnitude and 1 fJ (within 1.1 % in our runs). The two
+       falling edges with D low differ by less than 1 %, so their exchange
+       is not caught.
+     - cells-1.12 to 4.6; views in CI

@@ -397,3 +397,245 @@ proc ::rocsyn::compare::corner_supplies {limits} {
     }
     return $result
 }
+
+# FO4 DELAY FROM THE LIBERTY
+if {![namespace exists ::rocsyn::verilog]} {
+    source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+}
+
+namespace eval ::rocsyn::compare {
+    variable fo4_band {0.8 1.25}    ;# bench FO4 delay over the Liberty estimate
+    variable fo4_steps 10           ;# passes of the slew through the chain
+    variable fo4_start 30           ;# ps, the bench's source edge
+}
+
+# A table of one timing arc as its two axes, in ps and fF, and its values.
+proc ::rocsyn::compare::fo4_table {timing kind templates units what} {
+    lassign $units time capacitance
+    set tables [::rocsyn::verilog::children $timing $kind]
+    if {[llength $tables] != 1} {error "$what has [llength $tables] $kind tables, not one"}
+    set table [lindex $tables 0]
+    set name [lindex [dict get $table names] 0]
+    set attributes [dict get $table attributes]
+    if {![dict exists $templates $name]} {error "$what: $kind uses the template '$name', which the library does not define"}
+    set template [dict get $templates $name]
+
+    set axes {}
+    foreach position {1 2} {
+        set variable [::rocsyn::verilog::attribute $template variable_$position]
+        switch -- $variable {
+            input_net_transition {set key slew; set scale $time}
+            total_output_net_capacitance {set key load; set scale $capacitance}
+            default {error "$what: $kind varies with '$variable', not the input slew and output load"}
+        }
+        if {[dict exists $attributes index_$position]} {
+            set index [dict get $attributes index_$position]
+        } else {
+            set index [::rocsyn::verilog::attribute $template index_$position]
+        }
+        set points [lmap entry [split [join $index ,] ,] {string trim $entry}]
+        if {[llength $points] < 2} {error "$what: $kind has [llength $points] points in index_$position, not two or more"}
+        foreach point $points {
+            if {![number $point]} {error "$what: $kind has index_$position '$point', which is not a number"}
+        }
+        dict set axes $key [list $position [lmap point $points {expr {$point * $scale}}]]
+    }
+    if {[dict size $axes] != 2} {error "$what: $kind does not vary with both the input slew and the output load"}
+
+    if {![dict exists $attributes values]} {error "$what: $kind has no values"}
+    set rows [lmap row [dict get $attributes values] {lmap entry [split $row ,] {string trim $entry}}]
+    set first [lindex [dict get $axes [expr {[lindex [dict get $axes slew] 0] == 1 ? "slew" : "load"}]] 1]
+    set second [lindex [dict get $axes [expr {[lindex [dict get $axes slew] 0] == 2 ? "slew" : "load"}]] 1]
+    if {[llength $rows] != [llength $first]} {
+        error "$what: $kind holds [llength $rows] rows for [llength $first] points of index_1"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $second]} {
+            error "$what: $kind holds a row of [llength $row] values for [llength $second] points of index_2"
+        }
+        foreach entry $row {
+            if {![number $entry]} {error "$what: $kind holds '$entry', which is not a number"}
+        }
+    }
+    return [dict create kind $kind slew_first [expr {[lindex [dict get $axes slew] 0] == 1}] \
+        slew [lindex [dict get $axes slew] 1] load [lindex [dict get $axes load] 1] \
+        rows [lmap row $rows {lmap entry $row {expr {$entry * $time}}}]]
+}
+
+# Bilinear between the four points around (slew, load), and never beyond the index.
+proc ::rocsyn::compare::fo4_lookup {table slew load what} {
+    set found {}
+    foreach axis {slew load} value [list $slew $load] unit {ps fF} {
+        set points [dict get $table $axis]
+        for {set index 1} {$index < [llength $points]} {incr index} {
+            if {[lindex $points $index] <= [lindex $points $index-1]} {
+                error "$what: [dict get $table kind] has a $axis index that does not rise"
+            }
+        }
+        if {$value < [lindex $points 0] || $value > [lindex $points end]} {
+            error [format "%s: %s spans %g to %g %s in %s, and %.4g %s lies outside" $what [dict get $table kind] \
+                [lindex $points 0] [lindex $points end] $unit $axis $value $unit]
+        }
+        for {set index 1} {$index < [llength $points] - 1 && $value > [lindex $points $index]} {incr index} {}
+        set low [lindex $points $index-1]
+        dict set found $axis [list [expr {$index - 1}] $index [expr {($value - $low) / ([lindex $points $index] - $low)}]]
+    }
+    lassign [dict get $found slew] slew_low slew_high slew_share
+    lassign [dict get $found load] load_low load_high load_share
+    set result 0.0
+    foreach i [list $slew_low $slew_high] slew_weight [list [expr {1 - $slew_share}] $slew_share] {
+        foreach j [list $load_low $load_high] load_weight [list [expr {1 - $load_share}] $load_share] {
+            set entry [expr {[dict get $table slew_first] ? [lindex [dict get $table rows] $i $j] : [lindex [dict get $table rows] $j $i]}]
+            set result [expr {$result + $slew_weight * $load_weight * $entry}]
+        }
+    }
+    return $result
+}
+
+# The FO4 delay of both edges of one inverter from its Liberty. Each stage
+# drives four copies of A, and the slew on A is that of a long chain of such
+# stages, found by passing it through the chain from the bench's source edge.
+# Transitions are turned into the 20 to 80 % slew of the bench by a straight
+# ramp through the library's thresholds and its derate.
+proc ::rocsyn::compare::fo4_liberty {path cell} {
+    variable fo4_steps
+    variable fo4_start
+    set what "rocsyn::compare: $path"
+    if {![file isfile $path]} {error "$what: no such Liberty file"}
+    if {[catch {::rocsyn::verilog::read_liberty $path} library]} {error "rocsyn::compare: $library"}
+
+    # Units
+    set unit [::rocsyn::verilog::attribute $library time_unit]
+    if {![regexp {^(1|10|100)(ps|ns)$} $unit -> count prefix]} {
+        error "$what: time_unit '$unit' is not one of 1, 10 or 100 ps or ns"
+    }
+    set time [expr {$count * ($prefix eq "ns" ? 1000.0 : 1.0)}]
+    set unit [::rocsyn::verilog::attribute $library capacitive_load_unit]
+    if {[llength $unit] != 2 || ![number [lindex $unit 0]] || [string tolower [lindex $unit 1]] ni {pf ff}} {
+        error "$what: capacitive_load_unit '$unit' is not a number of pf or ff"
+    }
+    set capacitance [expr {[lindex $unit 0] * ([string tolower [lindex $unit 1]] eq "pf" ? 1000.0 : 1.0)}]
+
+    # Thresholds
+    set settings {}
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+            slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
+            slew_upper_threshold_pct_fall slew_derate_from_library} {
+        set value [::rocsyn::verilog::attribute $library $name]
+        if {![number $value]} {error "$what: $name is '$value', not a number"}
+        dict set settings $name [expr {double($value)}]
+    }
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
+        if {[dict get $settings $name] != 50} {
+            error "$what: $name is [dict get $settings $name], and the bench measures delay at 50 %"
+        }
+    }
+    set ramp {}
+    foreach edge {rise fall} {
+        set lower [dict get $settings slew_lower_threshold_pct_$edge]
+        set upper [dict get $settings slew_upper_threshold_pct_$edge]
+        if {$lower < 0 || $upper > 100 || $upper <= $lower || [dict get $settings slew_derate_from_library] <= 0} {
+            error "$what: slew thresholds $lower to $upper % or derate [dict get $settings slew_derate_from_library] cannot be read"
+        }
+        dict set ramp $edge [expr {[dict get $settings slew_derate_from_library] * 60.0 / ($upper - $lower)}]
+    }
+
+    # Cell and pins
+    set cells [::rocsyn::verilog::children $library cell $cell]
+    if {[llength $cells] != 1} {error "$what has [llength $cells] cells named $cell, not one"}
+    set what "$what: $cell"
+    set pins {}
+    foreach name {A Y} {
+        set found [::rocsyn::verilog::children [lindex $cells 0] pin $name]
+        if {[llength $found] != 1} {error "$what has [llength $found] pins named $name, not one"}
+        dict set pins $name [lindex $found 0]
+    }
+    set loads {}
+    foreach edge {rise fall} {
+        set value [::rocsyn::verilog::attribute [dict get $pins A] ${edge}_capacitance]
+        if {$value eq ""} {set value [::rocsyn::verilog::attribute [dict get $pins A] capacitance]}
+        if {![number $value] || $value <= 0} {error "$what: pin A has no ${edge}_capacitance or capacitance, but '$value'"}
+        dict set loads $edge [expr {4 * $value * $capacitance}]
+    }
+    set timing [::rocsyn::verilog::timing "$what has" [dict get $pins Y] A combinational]
+    if {[::rocsyn::verilog::attribute $timing timing_sense] ne "negative_unate"} {
+        error "$what: Y is [::rocsyn::verilog::attribute $timing timing_sense] to A, not negative_unate"
+    }
+
+    set templates {}
+    foreach template [::rocsyn::verilog::children $library lu_table_template] {
+        dict set templates [lindex [dict get $template names] 0] $template
+    }
+    set tables {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        dict set tables $kind [fo4_table $timing $kind $templates [list $time $capacitance] $what]
+    }
+
+    # Slew on A at the fixed point of the chain
+    # The input index is in library slew, so it is scaled to the bench's 20 to 80 % as well.
+    set points [lmap point [dict get $tables fall_transition slew] {expr {$point * [dict get $ramp fall]}}]
+    set start [lindex $points 0]
+    foreach point $points {
+        if {abs($point - $fo4_start) < abs($start - $fo4_start)} {set start $point}
+    }
+    set slews [list rise $start fall $start]
+    for {set step 0} {$step < $fo4_steps} {incr step} {
+        set next {}
+        foreach edge {rise fall} other {fall rise} {
+            set library_slew [expr {[dict get $slews $other] / [dict get $ramp $other]}]
+            set value [fo4_lookup [dict get $tables ${edge}_transition] $library_slew [dict get $loads $edge] $what]
+            dict set next $edge [expr {$value * [dict get $ramp $edge]}]
+        }
+        set slews $next
+    }
+
+    # Delays
+    # Y rising follows A falling, whose slew is the falling output of the stage before.
+    set result [dict create load_rise_ff [dict get $loads rise] load_fall_ff [dict get $loads fall] \
+        slew_rise_ps [dict get $slews rise] slew_fall_ps [dict get $slews fall]]
+    foreach edge {rise fall} other {fall rise} {
+        set library_slew [expr {[dict get $slews $other] / [dict get $ramp $other]}]
+        dict set result ${edge}_ps [fo4_lookup [dict get $tables cell_$edge] $library_slew [dict get $loads $edge] $what]
+    }
+    return $result
+}
+
+# CROSS-CHECK OF THE FO4 DELAYS
+# Both FO4 edges of both inverters at tt against the estimate from each
+# one's tt Liberty. The kit has no Liberty at our ss corner, so ss is not
+# compared. Each figure must lie within the FO4 band of its estimate, so a
+# factor of 2 either way falls outside. A swap of rise and fall is caught
+# only when the two edges of a cell differ by more than the band allows,
+# which they do not in either inverter at tt (69.1 against 76.5 ps in ours,
+# 60.5 against 67.7 ps in the kit's). A swap of our figures with the kit's
+# is caught for the same reason only when the cells differ that much.
+# Returns a line a figure, or fails naming every figure outside.
+proc ::rocsyn::compare::fo4_check {values ours kit {lefs ""} {manifest ""}} {
+    variable inverters
+    variable fo4_band
+    if {$manifest ne "" && [dict get $inverters ours] ni [lmap row $manifest {lindex $row 0}]} {
+        return [list "[dict get $inverters ours] is not in the manifest, so the FO4 delays have nothing to compare"]
+    }
+    set figures [figures $values $lefs]
+    set lines {}
+    set outside {}
+    foreach {key cell} $inverters {
+        set estimate [fo4_liberty [dict get [list ours $ours kit $kit] $key] $cell]
+        foreach edge {rise fall} other {fall rise} {
+            set bench [dict get $figures tt inv_fo4_${edge}_ps $cell]
+            set hand [dict get $estimate ${edge}_ps]
+            set ratio [expr {$bench / $hand}]
+            set line [format "%s FO4 %s at tt: bench %.2f ps, Liberty %.2f ps at %.2f ps slew and %.3f fF load, ratio %.3f" \
+                $cell $edge $bench $hand [dict get $estimate slew_${other}_ps] [dict get $estimate load_${edge}_ff] $ratio]
+            if {$ratio <= [lindex $fo4_band 0] || $ratio >= [lindex $fo4_band 1]} {
+                lappend outside [row_name compare_inv $key fo4_${edge}_ps]
+                append line ", outside [join $fo4_band { to }]"
+            }
+            lappend lines $line
+        }
+    }
+    if {[llength $outside]} {
+        error "rocsyn::compare: FO4 delay of [join $outside { and }] at tt out of [join $fo4_band { to }] times the Liberty estimate\n  [join $lines "\n  "]"
+    }
+    return $lines
+}

@@ -365,4 +365,120 @@ test compare-input-4 {a charge taken in the other edge's window, so negative, or
     list [input [checked_folder swapped {compare_inv_kit_cin,tt -2.5}]] [input $folder]
 } -result {{1 {rocsyn::compare: swapped/values.csv:71: compare_inv_kit_cin at corner tt is -2.5 fF, and only a positive value is a result}} {1 {netlist no_inv/compare_inv/tt/cells.spice cannot be read}}}
 
+# FO4 DELAY FROM THE LIBERTY
+# fo4_ours.lib has loads of 4 x 2 and 4 x 2.5 fF and slews that do not vary
+# with the input slew: 30 ps rising at 8 fF and 40 ps falling at 10 fF. Its
+# tables then give 18 + 0.75 x 16 = 30 ps for Y rising and 16 + 0.5 x 8 =
+# 20 ps for Y falling. fo4_kit.lib is linear, so bilinear is exact: with
+# 10 fF, rise slew 10 + s_f / 4 and fall slew 8 + s_r / 4 meet at 12.8 and
+# 11.2 ps, which give 10 + 5.6 + 8.4 = 24 ps and 4 + 6.4 + 5.6 = 16 ps.
+
+set fo4_ours [file join $cases fo4_ours.lib]
+set fo4_kit [file join $cases fo4_kit.lib]
+
+proc estimate {path cell} {
+    set found [rocsyn::compare::fo4_liberty $path $cell]
+    return [lmap key [dict keys $found] {format %.2f [dict get $found $key]}]
+}
+
+proc fo4 {folder args} {
+    set options [dict merge [list -ours $::fo4_ours -kit $::fo4_kit] $args]
+    set code [catch {rocsyn::compare::fo4_check [file join $folder values.csv] [dict get $options -ours] \
+        [dict get $options -kit] $::lefs} found]
+    return [list $code [string map [list $::work/ {} $::cases/ {}] $found]]
+}
+
+# The tt FO4 rows of one inverter set, with the mean row to match.
+proc fo4_folder {name key rise fall} {
+    return [checked_folder $name [list compare_inv_${key}_fo4_rise,tt $rise compare_inv_${key}_fo4_fall,tt $fall \
+        compare_inv_${key}_fo4,tt [expr {($rise + $fall) / 2.0}]]]
+}
+
+# A copy of a case Liberty with one piece of text replaced.
+proc fo4_variant {name path from to} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {error "fo4_variant: '$from' is not in $path"}
+    set target [file join $::work $name.lib]
+    set handle [open $target w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $target
+}
+
+test compare-fo4-1 {the estimate of both small tables against the hand values} -body {
+    list [estimate $fo4_ours inv_1] [estimate $fo4_kit sg13g2_inv_1]
+} -result {{8.00 10.00 30.00 40.00 30.00 20.00} {10.00 10.00 12.80 11.20 24.00 16.00}}
+
+test compare-fo4-2 {the case figures equal their estimates} -body {
+    fo4 [checked_folder fo4_plain {}]
+} -result {0 {{inv_1 FO4 rise at tt: bench 30.00 ps, Liberty 30.00 ps at 40.00 ps slew and 8.000 fF load, ratio 1.000} {inv_1 FO4 fall at tt: bench 20.00 ps, Liberty 20.00 ps at 30.00 ps slew and 10.000 fF load, ratio 1.000} {sg13g2_inv_1 FO4 rise at tt: bench 24.00 ps, Liberty 24.00 ps at 11.20 ps slew and 10.000 fF load, ratio 1.000} {sg13g2_inv_1 FO4 fall at tt: bench 16.00 ps, Liberty 16.00 ps at 12.80 ps slew and 10.000 fF load, ratio 1.000}}}
+
+test compare-fo4-3 {a figure just inside each end of the band passes, and just past it fails} -body {
+    list [lindex [fo4 [fo4_folder fo4_low_in ours 24.03 20]] 0] [lindex [fo4 [fo4_folder fo4_low_out ours 23.97 20]] 0] \
+        [lindex [fo4 [fo4_folder fo4_high_in ours 37.46 20]] 0] [lindex [fo4 [fo4_folder fo4_high_out ours 37.54 20]] 0] \
+        [lindex [fo4 [fo4_folder fo4_kit_low_in kit 24 12.82]] 0] [lindex [fo4 [fo4_folder fo4_kit_low_out kit 24 12.78]] 0] \
+        [lindex [fo4 [fo4_folder fo4_kit_high_in kit 24 19.98]] 0] [lindex [fo4 [fo4_folder fo4_kit_high_out kit 24 20.02]] 0]
+} -result {0 1 0 1 0 1 0 1}
+
+test compare-fo4-4 {the figure outside is the one named} -body {
+    fo4 [fo4_folder fo4_named kit 24 20.02]
+} -result {1 {rocsyn::compare: FO4 delay of compare_inv_kit_fo4_fall at tt out of 0.8 to 1.25 times the Liberty estimate
+  inv_1 FO4 rise at tt: bench 30.00 ps, Liberty 30.00 ps at 40.00 ps slew and 8.000 fF load, ratio 1.000
+  inv_1 FO4 fall at tt: bench 20.00 ps, Liberty 20.00 ps at 30.00 ps slew and 10.000 fF load, ratio 1.000
+  sg13g2_inv_1 FO4 rise at tt: bench 24.00 ps, Liberty 24.00 ps at 11.20 ps slew and 10.000 fF load, ratio 1.000
+  sg13g2_inv_1 FO4 fall at tt: bench 20.02 ps, Liberty 16.00 ps at 12.80 ps slew and 10.000 fF load, ratio 1.251, outside 0.8 to 1.25}}
+
+test compare-fo4-5 {rise and fall swapped in either cell fail on both edges, as the edges differ by 1.5} -body {
+    list [lindex [split [lindex [fo4 [fo4_folder fo4_swap_ours ours 20 30]] 1] \n] 0] \
+        [lindex [split [lindex [fo4 [fo4_folder fo4_swap_kit kit 16 24]] 1] \n] 0]
+} -result {{rocsyn::compare: FO4 delay of compare_inv_ours_fo4_rise and compare_inv_ours_fo4_fall at tt out of 0.8 to 1.25 times the Liberty estimate} {rocsyn::compare: FO4 delay of compare_inv_kit_fo4_rise and compare_inv_kit_fo4_fall at tt out of 0.8 to 1.25 times the Liberty estimate}}
+
+test compare-fo4-6 {a missing or garbled file, cell, pin, capacitance or table fails} -body {
+    set folder [checked_folder fo4_faults {}]
+    set faults [list \
+        -ours [file join $work none.lib] \
+        -kit [fo4_variant cut $fo4_kit "  \}\n\}" "  \}\n"] \
+        -ours [fo4_variant cell $fo4_ours "cell (inv_1)" "cell (inv_2)"] \
+        -kit [fo4_variant pin $fo4_kit "pin (A)" "pin (B)"] \
+        -ours [fo4_variant capacitance $fo4_ours "      capacitance : 2.2;\n      rise_capacitance : 2;\n" ""] \
+        -kit [fo4_variant table $fo4_kit "fall_transition (delay_2x2)" "fall_power (delay_2x2)"] \
+        -ours [fo4_variant row $fo4_ours "values (\"10, 18\", \"18, 26\")" "values (\"10, 18\")"] \
+        -kit [fo4_variant number $fo4_kit "0.03586" "0.0358x6"] \
+        -ours [fo4_variant template $fo4_ours "delay_2x2) \{\n    variable_1" "delay_2x3) \{\n    variable_1"] \
+        -kit [fo4_variant derate $fo4_kit "  slew_derate_from_library : 1;\n" ""] \
+        -ours [fo4_variant unit $fo4_ours "(1,ff)" "(1,af)"] \
+        -kit [fo4_variant sense $fo4_kit negative_unate positive_unate]]
+    lmap {option path} $faults {lindex [fo4 $folder $option $path] 1}
+} -result {{rocsyn::compare: none.lib: no such Liberty file} {rocsyn::compare: cut.lib is cut off inside library (fo4_kit)} {rocsyn::compare: cell.lib has 0 cells named inv_1, not one} {rocsyn::compare: pin.lib: sg13g2_inv_1 has 0 pins named A, not one} {rocsyn::compare: capacitance.lib: inv_1: pin A has no rise_capacitance or capacitance, but ''} {rocsyn::compare: table.lib: sg13g2_inv_1 has 0 fall_transition tables, not one} {rocsyn::compare: row.lib: inv_1: cell_fall holds 1 rows for 2 points of index_1} {rocsyn::compare: number.lib: sg13g2_inv_1: cell_rise holds '0.0358x6', which is not a number} {rocsyn::compare: template.lib: inv_1: cell_rise uses the template 'delay_2x2', which the library does not define} {rocsyn::compare: derate.lib: slew_derate_from_library is '', not a number} {rocsyn::compare: unit.lib: capacitive_load_unit '1 af' is not a number of pf or ff} {rocsyn::compare: sense.lib: sg13g2_inv_1: Y is positive_unate to A, not negative_unate}}
+
+test compare-fo4-7 {a slew or load outside the index fails, and the capacitance stands in for a missing rise_capacitance} -body {
+    set folder [checked_folder fo4_index {}]
+    list [estimate [fo4_variant fallback $fo4_ours "      rise_capacitance : 2;\n" ""] inv_1] [lindex [fo4 $folder -kit [fo4_variant slew $fo4_kit "0.005, 0.045" "0.0115, 0.045"]] 1] \
+        [lindex [fo4 $folder -ours [fo4_variant load $fo4_ours "rise_capacitance : 2;" "rise_capacitance : 0.99;"]] 1] \
+        [lindex [fo4 $folder -ours [fo4_variant high $fo4_ours "fall_capacitance : 2.5;" "fall_capacitance : 3.01;"]] 1]
+} -result {{8.80 10.00 32.00 40.00 31.60 20.40} {rocsyn::compare: slew.lib: sg13g2_inv_1: rise_transition spans 11.5 to 45 ps in slew, and 9.866 ps lies outside} {rocsyn::compare: load.lib: inv_1: rise_transition spans 4 to 12 fF in load, and 3.96 fF lies outside} {rocsyn::compare: high.lib: inv_1: fall_transition spans 4 to 12 fF in load, and 12.04 fF lies outside}}
+
+test compare-fo4-8 {other slew thresholds scale the slews and leave the delays, and a delay threshold other than 50 % fails} -body {
+    set thresholds [fo4_variant thresholds $fo4_kit "slew_derate_from_library : 1;" "slew_derate_from_library : 0.5;"]
+    foreach {from to} {lower_threshold_pct_fall\ :\ 20 lower_threshold_pct_fall\ :\ 30 lower_threshold_pct_rise\ :\ 20 lower_threshold_pct_rise\ :\ 30
+            upper_threshold_pct_fall\ :\ 80 upper_threshold_pct_fall\ :\ 70 upper_threshold_pct_rise\ :\ 80 upper_threshold_pct_rise\ :\ 70} {
+        set thresholds [fo4_variant thresholds $thresholds $from $to]
+    }
+    set input [fo4_variant input $fo4_kit "input_threshold_pct_rise : 50" "input_threshold_pct_rise : 40"]
+    catch {rocsyn::compare::fo4_liberty $input sg13g2_inv_1} message
+    list [estimate $thresholds sg13g2_inv_1] [string map [list $work/ {}] $message]
+} -result {{10.00 10.00 9.60 8.40 24.00 16.00} {rocsyn::compare: input.lib: input_threshold_pct_rise is 40.0, and the bench measures delay at 50 %}}
+
+test compare-fo4-9 {the excerpt of the kit's typical Liberty gives the figures of the full file} -body {
+    estimate [file join $root tests fixtures compare sg13g2_inv_1_typ.lib] sg13g2_inv_1
+} -result {11.68 11.26 59.59 47.54 62.48 60.47}
+
+test compare-fo4-10 {a manifest without inv_1 has nothing to compare, and one with it reads the table} -body {
+    list [rocsyn::compare::fo4_check [file join $work none.csv] $fo4_ours $fo4_kit $lefs {{tap tap.sch 1 tap} {fill fill.sch 1 fill}}] \
+        [lindex [fo4 [checked_folder fo4_manifest {}]] 0] \
+        [string match "*none.csv*" [lindex [list [catch {rocsyn::compare::fo4_check [file join $work none.csv] $fo4_ours $fo4_kit $lefs {{inv_1 inv_1.sch 1 row}}} message] $message] 1]]
+} -result {{{inv_1 is not in the manifest, so the FO4 delays have nothing to compare}} 0 1}
+
 cleanupTests

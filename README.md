@@ -27,7 +27,7 @@ bin/rocsyn -c 'rocsyn::rules load; rocsyn::template load dense; rocsyn::synth in
 
 The traceback of the error goes to stdout when that is a file or a pipe (make's build/log/CELL.log), and is left out at a terminal. The Makefile runs its plain Tcl steps through `bin/rocsyn-tcl 'COMMANDS'`, which loads the package in tclsh and exits 1 on an error in the same way.
 
-`synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the CI run at commit 01de348, held to two cores with `taskset -c 0,1` and building two cells at a time, tap and fill took 0.8 s each, inv_1 4.8 s and tspc_mdff at drive 2 39.3 s.
+`synth` prints a line for each step as it goes (netlist read, placements found, each routing candidate with its outcome, drawing, files written) and returns a one-line summary. In the CI run at commit 97751fc, held to two cores with `taskset -c 0,1` and building two cells at a time, inv_1 took 4.6 s and tspc_mdff at drive 2 49.2 s.
 
 ### Options of synth
 
@@ -84,7 +84,7 @@ A cell must fit between two taps of a row. OpenROAD puts the taps of an inner ro
 
 A flip-flop's held-state power is not flat. It falls while the currents of the last edges die away, and rises again as a held node droops, so a clock stopped for much longer than the reading window (given per state in the datasheet) draws more than the Liberty says. The DC operating point is no leakage figure for such a cell, because it leaves a dynamic node half way between the rails and a path through the cell (tspc_mdff: 112 nW mean at tt). signoff's arcs check compares leakage with that DC figure, so signoff/rocsyn.toml takes leakage out of its comparison with `[models] differs`, and signoff prints that it was not compared. Our own check stands in: bench/cells.sp simulates every held state again in a deck of its own, its rows bound each cell's leakage, and `make views` holds the Liberty to it state by state.
 
-`make views` runs it for the library. The views are written into a scratch folder and moved into place only when all of them are written, so a failure leaves the last good set. `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed; it checks that every view is present before it copies any. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the CI run at commit 01de348 the views stage (extraction, characterisation of the four cells at both corners, and the views) took 115 s.
+`make views` runs it for the library. The views are written into a scratch folder and moved into place only when all of them are written, so a failure leaves the last good set. `make update-views` copies the views to lib/, verilog/, lef/ and doc/datasheet.md, where they are committed; it checks that every view is present before it copies any. signoff's rebuilt check holds the committed copies equal to a fresh build, so a change that moves a figure must come with its views. In the CI run at commit 97751fc the views stage (extraction, characterisation of the four cells at both corners, the views and the cross-checks with the study) took 165 s.
 
 ### Routing processes
 
@@ -108,7 +108,7 @@ Wrong inputs stop the flow with a message that names them: a missing LEF, Libert
 
 `make study` runs the benches of the study with `signoff sim` on the netlists that signoff extracts, at tt and ss, and leaves their tables under build/study/. Each bench runs into build/study/BENCH.part and is moved into place only when its table passes the check of its figures, so a failed run leaves no values.csv for a later target to trust (its logs stay in BENCH.part). bench/ripple16.sp is the paper's divide-by-16 ripple counter of four tspc_mdff with inv_1 feedback. It searches the highest input frequency at which the counter divides exactly by 16 (a log bisection of eight steps between 0.25 and 8 GHz), measures the energy per input cycle there, and repeats the counter at that frequency and one step above it over twice the output periods as a cross-check. The same bench is a [[bench]] of signoff/rocsyn.toml whose rows are stretch rows, so signoff records the figures without gating on them. The datasheet takes its counter table from build/study, which is why `make views` runs the study first.
 
-bench/compare.sp compares tspc_mdff with the kit's sg13g2_dfrbp_1 on the extracted netlists of both (signoff extracts the kit cell too): area, clock energy per cycle with D low, D high, their mean and D toggling, clock-to-Q at 30 ps and 3 fF, and the highest toggle rate, each with the ratio ours to kit in the datasheet. Each clock energy is given as the cell's supply energy, the clock pin energy (the charge that the clock source gives while the clock is high, times VDD) and their sum. The sum is the figure to compare, because tspc_mdff has no clock inverter of its own and draws its whole clock load through CLK, while the kit cell buffers its clock and pays from its own supply. bench/compare_inv.sp compares inv_1 with sg13g2_inv_1 on one bench: input capacitance and the delay at a fanout of four of its own kind. `make study` runs both decks into one table. It stops when any clock pin energy of either flip-flop, at either corner, lies outside 0.7 to 1.4 times C V2 of its extracted clock load, or when the input capacitance of either inverter at tt lies outside 0.8 to 1.25 times its gate and wiring capacitance on A.
+bench/compare.sp compares tspc_mdff with the kit's sg13g2_dfrbp_1 on the extracted netlists of both (signoff extracts the kit cell too): area, clock energy per cycle with D low, D high, their mean and D toggling, clock-to-Q at 30 ps and 3 fF, and the highest toggle rate, each with the ratio ours to kit in the datasheet. Each clock energy is given as the cell's supply energy, the clock pin energy (the charge that the clock source gives while the clock is high, times VDD) and their sum. The sum is the figure to compare, because tspc_mdff has no clock inverter of its own and draws its whole clock load through CLK, while the kit cell buffers its clock and pays from its own supply. bench/compare_inv.sp compares inv_1 with sg13g2_inv_1 on one bench: input capacitance and the delay at a fanout of four of its own kind. `make study` runs both decks into one table. It stops when any clock pin energy of either flip-flop, at either corner, lies outside 0.7 to 1.4 times C V2 of its extracted clock load, or when the input capacitance of either inverter at tt lies outside 0.8 to 1.25 times its gate and wiring capacitance on A. After the views, make also holds each tt FO4 delay of both inverters within 0.8 to 1.25 times an estimate from the cell's own Liberty (ours, and the kit's typ 1.20 V 25 C file), at a load of four A pins and the steady slew of an FO4 chain. That catches a factor of 2, but not an exchange of the rising and falling delay, which differ by only about 11 %, and ss is not checked, because the kit has no Liberty at our ss conditions.
 
 bench/constraints.sp measures setup and hold of tspc_mdff and sg13g2_dfrbp_1 on the extracted netlists of both, with the waveforms and load of the characterisation (30 ps slew on D and CLK, 3 fF on Q), for a rising and a falling D, by two criteria: the captured value (Q takes the value and keeps it to the end of the phase) and the criterion of our Liberty (the same, with clock-to-Q within 10 % of its relaxed value). Each search sweeps 20 points 50 ps apart from 0.6 ns towards -0.4 ns and bisects 7 times, which ends on the characteriser's grid. After the views, make compares our figures by the delay criterion with build/lib/rocsyn_dense_CORNER.lib within 2 ps, and the kit cell's captured-value figures with the kit's typ 1.20 V 25 C and slow 1.08 V 125 C Liberty within 10 ps. The kit's setup agrees with the captured value. Its hold lies between the two criteria (at tt, D rising, -58.1 ps in its Liberty against -84.8 ps captured and -16.8 ps by the delay criterion), so those two lines are printed as listed misses and do not stop make.
 
@@ -166,20 +166,22 @@ The tools needed are:
 
 ### CI stage times
 
-CI must end within 60 minutes on a machine with 2 cores. .ci/run prints the time of each stage at the end. The measured column is from the run at commit 01de348 on a clean clone held to two cores (`taskset -c 0,1`, empty environment), which ended SIGNOFF PASS. The plan's estimate is for the whole library of twelve cells and the prescaler.
+CI must end within 60 minutes on a machine with 2 cores. .ci/run prints the time of each stage at the end. The measured column is from the run at commit 97751fc on a clean clone held to two cores (`taskset -c 0,1`, empty environment), which ended SIGNOFF PASS. The plan's estimate is for the whole library of twelve cells and the prescaler.
 
 | stage | what it runs | measured (s) | plan estimate (wall minutes) |
 |---|---|---|---|
-| test | `make test`, 698 tests; the README session on inv_1 and the tap only | 266 | 4 |
-| build | `make -j2`, four cells | 42 | 2 |
-| study | ripple counter and the comparison with sg13g2_dfrbp_1, tt and ss | 166 | 5 (at stated figures) |
-| views | extraction, characterisation of four cells at tt and ss, views | 115 | 5 |
-| block | div16 in OpenROAD and its GDS | 6 | 2 |
-| cases | six synthesis cases at drive 1 and 2, and their drawn checks | 176 | 5 |
-| signoff | the library's run with three faults, each rebuilding tspc_mdff | 335 | 18 |
-| total | | 1107 | 48 (with the prescaler at its two limits) |
+| test | `make test`, 888 tests; the README session on inv_1 and the tap only | 318 | 4 |
+| build | `make -j2`, four cells | 53 | 2 |
+| study | ripple counter, the comparisons with sg13g2_dfrbp_1 and sg13g2_inv_1, setup and hold by two criteria, and the cells bench, tt and ss | 387 | 5 (at stated figures) |
+| views | extraction, characterisation of four cells at tt and ss, views, and the cross-checks with the study | 165 | 5 |
+| block | div16 in OpenROAD and its GDS | 10 | 2 |
+| cases | six synthesis cases at drive 1 and 2, and their drawn checks | 246 | 5 |
+| signoff | the library's run with five faults, three rebuilding tspc_mdff and two inv_1 | 636 | 18 |
+| total | | 1815 | 48 (with the prescaler at its two limits) |
 
-The cases stage is led by case_clocked_latch at drive 1 (120 s in that run), where the router fails 23 placements before one routes.
+The study stage now runs four benches where the plan counted two, and signoff runs them again as its own benches. With four of the twelve cells the run already takes 30 minutes, so the later cells must come with cheaper benches (fewer search points, or the comparisons outside CI once their figures are committed) to stay within the plan's 48 minutes.
+
+The cases stage is led by case_clocked_latch at drive 1 (157 s in that run), where the router fails 23 placements before one routes.
 
 ## Sign-off
 
