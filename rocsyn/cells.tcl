@@ -1,3 +1,6 @@
+if {![namespace exists ::rocsyn::verilog]} {
+    source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+}
 if {![namespace exists ::rocsyn::results]} {
     source [file join [file dirname [file normalize [info script]]] results.tcl]
 }
@@ -97,88 +100,28 @@ proc ::rocsyn::cells::figures {path} {
 }
 
 # LIBERTY
-# A statement is a simple attribute (name : value ;), a complex attribute
-# (name (args) ;) or a group (name (args) { statements }). Each is returned
-# as a dict with its name, kind, value or args, and the statements inside.
-proc ::rocsyn::cells::tokens {text path} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    if {[regexp -all {"} $text] % 2} {error "rocsyn::cells: $path has a string that is not closed"}
-    return [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
-}
-
+# The file is read by rocsyn::verilog::read_liberty, and each group becomes a
+# statement of its name, args and body. Its reader keeps one value an
+# attribute and does not tell simple from complex attributes, so an
+# attribute statement carries both its value (simple) and its args (complex).
 proc ::rocsyn::cells::parse {path} {
     if {![file isfile $path]} {error "rocsyn::cells: no Liberty $path (rocsyn::views writes it)"}
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set tokens [tokens $text $path]
-    set index 0
-    set statements [statements $tokens index $path 0]
-    if {[llength $statements] != 1 || [dict get [lindex $statements 0] name] ne "library"
-            || [dict get [lindex $statements 0] kind] ne "group"} {
-        error "rocsyn::cells: $path does not hold exactly one library group"
-    }
-    return [lindex $statements 0]
+    if {[catch {::rocsyn::verilog::read_liberty $path} library]} {error "rocsyn::cells: $library"}
+    return [statement $library]
 }
 
-proc ::rocsyn::cells::statements {tokens indexName path inside} {
-    upvar 1 $indexName index
-    set result {}
-    while {$index < [llength $tokens]} {
-        set name [lindex $tokens $index]
-        if {$name eq "\}"} {
-            if {!$inside} {error "rocsyn::cells: $path has a '\}' that closes no group"}
-            incr index
-            return $result
-        }
-        if {[string match {[(){}:;,"]*} $name]} {
-            error "rocsyn::cells: $path has '$name' where a name should start a statement"
-        }
-        incr index
-        set next [lindex $tokens $index]
-        incr index
-        if {$next eq ":"} {
-            set value [string trim [lindex $tokens $index] \"]
-            if {[lindex $tokens $index+1] ne ";"} {error "rocsyn::cells: $path: attribute $name does not end with ';'"}
-            incr index 2
-            lappend result [dict create name $name kind simple value $value]
-        } elseif {$next eq "("} {
-            set arguments {}
-            set word {}
-            while 1 {
-                if {$index >= [llength $tokens]} {error "rocsyn::cells: $path ends inside the arguments of $name"}
-                set token [lindex $tokens $index]
-                incr index
-                if {$token eq ")"} break
-                if {$token eq ","} {
-                    lappend arguments [string trim $word \"]
-                    set word {}
-                } else {
-                    append word $token
-                }
-            }
-            if {[llength $arguments] || $word ne ""} {lappend arguments [string trim $word \"]}
-            set after [lindex $tokens $index]
-            incr index
-            if {$after eq ";"} {
-                lappend result [dict create name $name kind complex args $arguments]
-            } elseif {$after eq "\{"} {
-                set body [statements $tokens index $path 1]
-                lappend result [dict create name $name kind group args $arguments body $body]
-            } else {
-                error "rocsyn::cells: $path: $name (...) is followed by '$after', not ';' or '\{'"
-            }
-        } else {
-            error "rocsyn::cells: $path: $name is followed by '$next', not ':' or '('"
-        }
+proc ::rocsyn::cells::statement {group} {
+    set body {}
+    dict for {name values} [dict get $group attributes] {
+        lappend body [dict create name $name kind attribute value [join $values " "] args $values]
     }
-    if {$inside} {error "rocsyn::cells: $path ends inside a group"}
-    return $result
+    foreach child [dict get $group groups] {lappend body [statement $child]}
+    return [dict create name [dict get $group kind] kind group args [dict get $group names] body $body]
 }
 
 # statements of a body with a given name and kind
 proc ::rocsyn::cells::select {body name kind} {
+    if {$kind in {simple complex}} {set kind attribute}
     set result {}
     foreach statement $body {
         if {[dict get $statement name] eq $name && [dict get $statement kind] eq $kind} {

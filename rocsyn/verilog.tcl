@@ -19,6 +19,7 @@ proc ::rocsyn::verilog::read_liberty {path} {
     close $channel
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\[ \t]*\r?\n} $text " " text
+    if {[regexp -all {"} $text] % 2} {error "$path has a string that is not closed"}
 
     set tokens [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
     set at 0

@@ -204,7 +204,7 @@ test cells-2.7 {a group left open or closed twice fails} -body {
     set cut [write_text cut.lib [string range $text 0 [string last "\}" $text]-1]]
     set extra [write_text extra.lib "$text\}\n"]
     list [message {rocsyn::cells::parse $cut}] [message {rocsyn::cells::parse $extra}]
-} -result [list {rocsyn::cells: cut.lib ends inside a group} "rocsyn::cells: extra.lib has a '\}' that closes no group"]
+} -result [list {rocsyn::cells: cut.lib is cut off inside library (rocsyn_dense_tt)} "rocsyn::cells: extra.lib has one \} too many"]
 
 test cells-2.8 {units other than those read fail} -body {
     set text [read_text [string map {\{corner\} tt} $held]]
