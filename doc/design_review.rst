@@ -97,9 +97,10 @@ limits and errors, budgets) before any design work.
      - None needed; the plan does not rely on it.
      - logic of tspc_mdff in CI
    * - R13
-     - Held nodes leak most at ff, 1.32 V and 125 C, not at ss.
+     - Held nodes leak most at ff, 1.32 V and 125 C.
      - low
-     - The next release sweeps -40 to 125 C at every process corner.
+     - Next release sweeps -40 to 125 C per corner. The 1 MHz toggle row
+       fails at ff and 125 C; not fixed this release.
      - pending: rocsyn-plan:next:sweep
 
 First cells

@@ -200,7 +200,7 @@ The first release holds four cells, each drawn from its schematic by `synth` wit
 | tap | tap | well and substrate ties | 1 | 0.96 x 2.94 |
 | fill | fill | rails, well and implant | 1 | 0.48 x 2.94 |
 
-In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. inv_1 and tspc_mdff meet the rows of bench/cells.sp on area, delay, transition, input capacitance and held-state leakage. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, the toggle row at 1 MHz runs clean, and the MPS2, D/CLK, spacing and both inv_1 sizing faults are caught. signoff's arcs check leaves leakage out (`[models] differs`), and `make views` holds the Liberty's leakage to bench/cells.sp instead. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, series pairs in both rows, and a clocked-inverter latch whose stacks end in lone fingers, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
+In CI all four pass drc, abutment (every pair in every flip), lvs, pex, lef and original, inv_1 and tspc_mdff meet their height rows and pass logic, liberty and arcs at tt and ss (tspc_mdff with no `precharge` restriction), and tap and fill pass their supply bench. inv_1 and tspc_mdff meet the rows of bench/cells.sp on area, delay, transition, input capacitance and held-state leakage. div16 passes the routed check, the droop of y2 agrees with its hand value within the locked 10 %, and the toggle row at 1 MHz runs clean at tt and ss. At ff and 125 C, a corner of the next release, tspc_mdff fails it, because its stored levels decay within the 0.5 us clock phase. The MPS2, D/CLK, spacing and both inv_1 sizing faults are caught. signoff's arcs check leaves leakage out (`[models] differs`), and `make views` holds the Liberty's leakage to bench/cells.sp instead. The committed views pass the rebuilt check. The synthesis cases (a gate in one row only, two fingers over one, three over two, a series pair over a parallel pair, series pairs in both rows, and a clocked-inverter latch whose stacks end in lone fingers, each at drive 1 and 2) pass the drawn checks in signoff/cases.toml.
 
 signoff passes every check of the first release (inv_1, tspc_mdff, tap, fill and div16) and ends SIGNOFF PASS. No release is cut, because signoff/pending still lists what the specification holds beyond it: the other eight cells, the prescaler and demo, the shuttle run, the next release's corners, the toggle searches that ngspice does not finish, and the kit's hold that follows neither criterion of bench/constraints.sp.
 

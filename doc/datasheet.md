@@ -169,7 +169,7 @@ The highest input frequency was found by a log bisection of eight steps between 
 
 ## Toggle limits of tspc_mdff
 
-The toggle searches of tspc_mdff have not been simulated yet.
+The toggle searches of tspc_mdff have not been simulated yet. At ff and 125 C it fails to toggle cleanly at 1 MHz, because its stored levels decay within half a clock period.
 
 ## Comparison with sg13g2_dfrbp_1
 
