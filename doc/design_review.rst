@@ -97,10 +97,10 @@ limits and errors, budgets) before any design work.
      - None needed; the plan does not rely on it.
      - logic of tspc_mdff in CI
    * - R13
-     - Held nodes leak most at ff, 1.32 V and 125 C.
+     - Held nodes leak most at ff, 1.32 V and 125 C, not at ss.
      - low
      - Next release sweeps -40 to 125 C per corner. The 1 MHz toggle row
-       fails at ff and 125 C; not fixed this release.
+       fails at ff, 125 C; unfixed this release.
      - pending: rocsyn-plan:next:sweep
 
 First cells
